@@ -1,0 +1,123 @@
+* leak: sleep leakage per bit of ss_bitcell against the minimum 6T ref_6t
+*
+* Both cells under the same sleep bias, each stored state in its own copy:
+* VDD at {vdd}; for ss_bitcell S at {vdd} and SB, WWL, RWL, WBL, WBLB, RBL at
+* 0 V; for ref_6t WL, BL, BLB at 0 V. Every line has its own source (inputs
+* through 200 ohm), and VSS its own 0 V source, so each current is read
+* apart. The state is set by .ic (the operating point is solved with q and
+* qb clamped, so the stacks' inner nodes start settled), the clamps are
+* released, and the currents are written for the post, which takes their mean
+* over the second half of the record (the cells settle within a few ns).
+* Per-bit leakage (measure/leak.py) is the current delivered by the sources
+* above ground, VDD and S, mean over both states; what leaves into the
+* held-low lines is printed beside it, never added again (DR-5). Each
+* device's gate current is the operating-point quantity ige of its PSP
+* instance, and each stack's current is the terminal current of its end
+* device (ise, ide); both are written with the sources' currents.
+
+* ---- ss_bitcell, q = 1 ------------------------------------------------------
+Vdd_ss1 vdd_ss1 0 {vdd}
+Vss_ss1 vss_ss1 0 0
+Vs_ss1 s_ss1_d 0 {vdd}
+Rs_ss1 s_ss1_d s_ss1 200
+Vsb_ss1 sb_ss1_d 0 0
+Rsb_ss1 sb_ss1_d sb_ss1 200
+Vwwl_ss1 wwl_ss1_d 0 0
+Rwwl_ss1 wwl_ss1_d wwl_ss1 200
+Vrwl_ss1 rwl_ss1_d 0 0
+Rrwl_ss1 rwl_ss1_d rwl_ss1 200
+Vwbl_ss1 wbl_ss1_d 0 0
+Rwbl_ss1 wbl_ss1_d wbl_ss1 200
+Vwblb_ss1 wblb_ss1_d 0 0
+Rwblb_ss1 wblb_ss1_d wblb_ss1 200
+Vrbl_ss1 rbl_ss1_d 0 0
+Rrbl_ss1 rbl_ss1_d rbl_ss1 200
+Xss1 wbl_ss1 wblb_ss1 rbl_ss1 wwl_ss1 rwl_ss1 s_ss1 sb_ss1 vdd_ss1 vss_ss1 ss_bitcell
+
+* ---- ss_bitcell, q = 0 ------------------------------------------------------
+Vdd_ss0 vdd_ss0 0 {vdd}
+Vss_ss0 vss_ss0 0 0
+Vs_ss0 s_ss0_d 0 {vdd}
+Rs_ss0 s_ss0_d s_ss0 200
+Vsb_ss0 sb_ss0_d 0 0
+Rsb_ss0 sb_ss0_d sb_ss0 200
+Vwwl_ss0 wwl_ss0_d 0 0
+Rwwl_ss0 wwl_ss0_d wwl_ss0 200
+Vrwl_ss0 rwl_ss0_d 0 0
+Rrwl_ss0 rwl_ss0_d rwl_ss0 200
+Vwbl_ss0 wbl_ss0_d 0 0
+Rwbl_ss0 wbl_ss0_d wbl_ss0 200
+Vwblb_ss0 wblb_ss0_d 0 0
+Rwblb_ss0 wblb_ss0_d wblb_ss0 200
+Vrbl_ss0 rbl_ss0_d 0 0
+Rrbl_ss0 rbl_ss0_d rbl_ss0 200
+Xss0 wbl_ss0 wblb_ss0 rbl_ss0 wwl_ss0 rwl_ss0 s_ss0 sb_ss0 vdd_ss0 vss_ss0 ss_bitcell
+
+* ---- ref_6t, q = 1 ----------------------------------------------------------
+Vdd_rf1 vdd_rf1 0 {vdd}
+Vss_rf1 vss_rf1 0 0
+Vwl_rf1 wl_rf1_d 0 0
+Rwl_rf1 wl_rf1_d wl_rf1 200
+Vbl_rf1 bl_rf1_d 0 0
+Rbl_rf1 bl_rf1_d bl_rf1 200
+Vblb_rf1 blb_rf1_d 0 0
+Rblb_rf1 blb_rf1_d blb_rf1 200
+Xrf1 bl_rf1 blb_rf1 wl_rf1 vdd_rf1 vss_rf1 ref_6t
+
+* ---- ref_6t, q = 0 ----------------------------------------------------------
+Vdd_rf0 vdd_rf0 0 {vdd}
+Vss_rf0 vss_rf0 0 0
+Vwl_rf0 wl_rf0_d 0 0
+Rwl_rf0 wl_rf0_d wl_rf0 200
+Vbl_rf0 bl_rf0_d 0 0
+Rbl_rf0 bl_rf0_d bl_rf0 200
+Vblb_rf0 blb_rf0_d 0 0
+Rblb_rf0 blb_rf0_d blb_rf0 200
+Xrf0 bl_rf0 blb_rf0 wl_rf0 vdd_rf0 vss_rf0 ref_6t
+
+* stored states
+.ic v(xss1.q)={vdd} v(xss1.qb)=0 v(xss0.q)=0 v(xss0.qb)={vdd}
+.ic v(xrf1.q)={vdd} v(xrf1.qb)=0 v(xrf0.q)=0 v(xrf0.qb)={vdd}
+
+.tran 1n 200n
+
+.control
+* sources' currents (the sums) and the storage nodes (the states held)
+save v(vdd_ss1) v(xss1.q) v(xss0.q) v(xrf1.q) v(xrf0.q)
+foreach c ss1 ss0
+  foreach l dd ss s sb wwl rwl wbl wblb rbl
+    save i(v{$l}_{$c})
+  end
+  * PSP operating-point quantities: gate, drain, source terminal currents
+  foreach d xa.xp1 xa.xp2 xa.xp3 xb.xp1 xb.xp2 xb.xp3
+    foreach t ige ide ise
+      save @n.x{$c}.{$d}.nsg13_lv_pmos[{$t}]
+    end
+  end
+  foreach d xa.xn1 xa.xn2 xa.xn3 xa.xa1 xa.xa2 xa.xa3 xb.xn1 xb.xn2 xb.xn3 xb.xa1 xb.xa2 xb.xa3 xr1 xr2
+    foreach t ige ide ise
+      save @n.x{$c}.{$d}.nsg13_lv_nmos[{$t}]
+    end
+  end
+end
+foreach c rf1 rf0
+  foreach l dd ss wl bl blb
+    save i(v{$l}_{$c})
+  end
+  foreach d xp1 xp2
+    foreach t ige ide ise
+      save @n.x{$c}.{$d}.nsg13_lv_pmos[{$t}]
+    end
+  end
+  foreach d xn1 xn2 xa1 xa2
+    foreach t ige ide ise
+      save @n.x{$c}.{$d}.nsg13_lv_nmos[{$t}]
+    end
+  end
+end
+run
+set wr_singlescale
+set wr_vecnames
+wrdata leak.txt all
+.endc
+.end

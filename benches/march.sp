@@ -1,0 +1,50 @@
+march: checkerboard and its inverse written to all 16 words and read back
+* Whole macro (transistor top + sleep sequencer in d_cosim) driven by the host
+* of benches/inc/march_host.sp (generated from measure/program.py); every Q
+* loaded by its next stage (benches/inc/qload.sp). The Python post
+* measure/march.py reads march.txt and prints the figures. The stored nodes
+* of the four cells of tile 7_7 (words 14-15, bits 14-15) are saved for the
+* written-node figure of DR-3.
+.include $ROOT/benches/inc/sram_macro.sp
+.include $ROOT/benches/inc/march_host.sp
+.include $ROOT/benches/inc/qload.sp
+
+* power-up: the supplies ramp from 0 V over the first 2 ns, so the operating
+* point is solved with every node at 0 V (at the slow corner the macro's
+* latches and cells left ngspice's operating point to its transient
+* fallback, or failed it); RST_N is held low until 4 ns
+VDD vdd 0 PWL(0 0 2n {vdd})
+VDDL vddl 0 PWL(0 0 2n {vdd})
+Xhost clk rst_n sleep_req ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 host_march
+Xm clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 sleep_req rst_n ready vdd 0 sram_macro
+Xl0 q0 vddl 0 qload
+Xl1 q1 vddl 0 qload
+Xl2 q2 vddl 0 qload
+Xl3 q3 vddl 0 qload
+Xl4 q4 vddl 0 qload
+Xl5 q5 vddl 0 qload
+Xl6 q6 vddl 0 qload
+Xl7 q7 vddl 0 qload
+Xl8 q8 vddl 0 qload
+Xl9 q9 vddl 0 qload
+Xl10 q10 vddl 0 qload
+Xl11 q11 vddl 0 qload
+Xl12 q12 vddl 0 qload
+Xl13 q13 vddl 0 qload
+Xl14 q14 vddl 0 qload
+Xl15 q15 vddl 0 qload
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xm.xtop.xarr.xt7_7.xc00.q) v(xm.xtop.xarr.xt7_7.xc00.qb) v(xm.xtop.xarr.xt7_7.xc01.q) v(xm.xtop.xarr.xt7_7.xc01.qb) v(xm.xtop.xarr.xt7_7.xc10.q) v(xm.xtop.xarr.xt7_7.xc10.qb) v(xm.xtop.xarr.xt7_7.xc11.q) v(xm.xtop.xarr.xt7_7.xc11.qb)
++ v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+* the ngspice default reltol (1e-3) for this whole-macro run: its figures are
+* logic levels and ns, and the configuration's 1e-4 (for the pA of the leak
+* bench) costs twice the time points; a 100 ps step bounds the time step
+option reltol=1e-3
+tran 100p 670n
+wrdata march.txt v(xm.xtop.xarr.xt7_7.xc00.q) v(xm.xtop.xarr.xt7_7.xc00.qb) v(xm.xtop.xarr.xt7_7.xc01.q) v(xm.xtop.xarr.xt7_7.xc01.qb) v(xm.xtop.xarr.xt7_7.xc10.q) v(xm.xtop.xarr.xt7_7.xc10.qb) v(xm.xtop.xarr.xt7_7.xc11.q) v(xm.xtop.xarr.xt7_7.xc11.qb)
++ v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.endc
+.end

@@ -1,0 +1,113 @@
+Design failures
+===============
+
+Each failure met while designing sram16x16: what failed, its cause, its fix
+(or why there is none yet). Figures are from the schematic unless said
+otherwise, and name the run that made them.
+
+Sleep leakage ratio (row leak_ratio, ff, 1.32 V, 85 C)
+------------------------------------------------------
+
+The analysis is in ``leakage.rst``; the attempts below were run by
+``make leak-sweep`` (``tools/leak_sweep.py``) on variants of ``ss_half``
+through the leak bench's deck.
+
+1. **The cell as planned misses the row: ratio 0.284 against 0.2.** Leak
+   bench, ff. Cause: sg13_lv offers one NMOS threshold, so the sleep NMOS is
+   no higher-threshold device than the one it guards; each NMOS stack is a
+   plain two-device stack, which cuts the 6T's path only 2.8 to 3.5 times,
+   and the devices left on in sleep draw 78 pA of gate current. Even with no
+   PMOS current at all the NMOS paths give 0.213. Fix: none found within the
+   specification (sg13_lv devices only, no limit eased); the row stays
+   pending with its best figure, 0.284.
+2. **Attempt: the literal specification cell (NMOS sleep devices and
+   partners at L 0.5 um): 0.621.** Cause: a longer sg13_lv NMOS has a lower
+   threshold (reverse short-channel effect), so its off stacks leak more
+   (pull-down 189 to 231 pA) and the long partner that stays on draws 535 pA
+   of gate current. Kept as a recorded attempt; the cell keeps the NMOS pairs
+   at L 0.13 um.
+3. **Attempt: the other placement (sleep devices across the rail-side
+   devices): 0.356.** Cause: at the rail end the paralleled pair sees only
+   tens of mV and sets the stack's current at its weakest bias, so every
+   stack leaks more. The cell keeps each sleep device across the cell-side
+   device (DR-11).
+4. **Attempt: the PMOS pair length, 0.5 to 2 um: 0.302 at best 0.283
+   (L 1.4 um).** Cause: the PMOS stack's current falls with L while the on
+   partner's gate current rises; the sum is flat between 1 and 1.4 um. The
+   cell keeps L 1 um (1.4 um saves 0.2 % for 40 % more gate area on the
+   storage node). The NMOS pair length swept 0.13 to 0.5 um only raised the
+   ratio (0.284 to 0.621).
+
+CPU time of a whole-macro run (budget: 8 minutes on one thread)
+----------------------------------------------------------------
+
+5. **The first march run was forced to at least 33,500 time points.** The
+   decks asked for ``tran 20p``, and ngspice bounds its time step by the
+   print step, so 670 ns could not take fewer than 33,500 points; the run at
+   tt, 1.32 V had spent 15 minutes of CPU unfinished when it was stopped.
+   The configuration's ``reltol=1e-4`` (chosen for the pA of the leak
+   bench) doubled the points again: the first 40 ns of the march took 1,456
+   points and 150 s at 1e-4, 784 points and 88 s at 1e-3 (scratch copies of
+   the signoff deck, tt, 1.32 V). Fix: the whole-macro decks (march, read,
+   sleep) set ngspice's default ``reltol=1e-3`` in their ``.control`` and
+   step at 100 ps; their figures are logic levels and ns. The leak and snm
+   benches keep 1e-4.
+6. **A march run still takes 20 to 24 minutes, 2.5 to 3 times the budget.**
+   March at tt, 0.9 V: 12,972 accepted time points, 60,379 Newton
+   iterations, 1,228 s of CPU; at 1.32 V, 15,384 points, 1,425 s (scratch
+   copies of the signoff deck with the settings above, ``rusage all``).
+   Cause: the macro holds about 2,800 sg13_lv devices (1,272 in the array
+   and its lumped loads, 992 in the sixteen columns' write drivers, read
+   senses and precharges), each a PSP model compiled through OSDI; loading
+   them takes about 15 to 20 ms per iteration, three quarters of the run
+   (factoring the 9,900 equations most of the rest), and the clocked logic
+   keeps the step near 50 ps in every phase. A 1 ns step bound cut the
+   read bench's points from 1,194 to 719 but rejected more (177) and saved
+   under 25 %. Not fixed in this issue: see the README's CPU section for
+   what the next one should change.
+
+Whole-macro runs at the slow corner
+-----------------------------------
+
+7. **The operating point of the whole macro failed at ss, 0.9 V, -20 C.**
+   Whole run R1 (``signoff run``, benches as committed then): ngspice's
+   gmin and source stepping both failed on the march, read and sleep decks;
+   the march and read went on from its transient fallback (signoff noted
+   that a node may float), the sleep run stopped with "timestep too small,
+   trouble with node clk", and the march at ss, 0.9 V had not finished in
+   the 60 minutes that its bench then allowed. The read at ss, 0.8 V (a
+   stretch point outside the supply range) failed the same way. Cause: with
+   every supply up at once the solver must settle hundreds of latches,
+   keepers and cells with no known state at the corner where the devices
+   are weakest. Fix: the whole-macro benches ramp VDD (and the loads'
+   supply) from 0 V over the first 2 ns, before RST_N rises at 4 ns, so the
+   operating point is the trivial one at 0 V and every state is reached by
+   a transient, as at a real power-up; ``measure/logic.py`` takes the supply
+   as the record's median, which the ramp does not move. R2: the read runs
+   at ss and tt from the ramp with no fallback.
+8. **A 1 ns step bound stopped the sleep bench at ss in the ramp.** To let
+   the 900 ns with the clock stopped take few points, the sleep deck tried
+   ``tran 100p 1680n 0 1n``; at ss it stopped at 1.024 ns with "timestep too
+   small" (the same deck ran at ss with reltol 1e-4, with trap
+   integration, or with the 100 ps bound; scratch copies of the signoff
+   deck). Fix: the sleep bench keeps the 100 ps bound of the other
+   whole-macro benches.
+9. **The sleep bench with the clock running took 41 minutes of CPU at tt.**
+   Scratch copy of the signoff deck, tt, 0.9 V, reltol 1e-3, 100 ps step
+   (2,448 s, on a loaded machine; an earlier run of the helper at 50 ps and
+   reltol 1e-4 hit the bench's then 30-minute limit with no figure). Cause:
+   100 idle cycles of the 1 us sleep cost as many time points as active
+   ones, since the clocked control logic moves at every edge. Fix: the host
+   stops the clock (held low) from edge 26 to edge 115 of the first sleep:
+   27 to 37 minutes at the five corners (R2). What this leaves out: the
+   clock running through the whole 1 us; that case ran once, at tt, 0.9 V
+   (the scratch run above: errors 0, wake_ns 12.1 ns, reset and blocked
+   accesses 0), and not at the other corners.
+
+Seen and left as it is
+----------------------
+
+10. **The read at ss, 0.8 V gives 16 wrong bits** (``signoff sim`` of the
+    read bench at tt and ss, R2; the bench ran that point only because the
+    stretch row read_0v8 sits at 0.8 V). 0.8 V is below the supply range,
+    and read_0v8 is bound at tt only, where it is met (3.87 ns). Not mended.

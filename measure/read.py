@@ -1,0 +1,79 @@
+"""Read bench measure: access time, energy per read and errors of the far
+word at its slowest data (measure/program.read()).
+
+Reads read.txt in the run folder: time, v(vdd), v(clk) (the CLK pin),
+v(q0)..v(q15) and i(vdd) (the macro's own supply source; the bench's loads
+and host have sources of their own). The measured read is the program's last
+access; the read before it left every Q bit at the opposite value.
+
+  access_ns   from CLK's rising edge (50 %) at the pin to the last Q bit
+              crossing 50 % towards its new value; printed only if every bit
+              crossed and reads right
+  margin_ns   from that last Q crossing to CLK's falling edge, which closes the
+              output latch (DR-8)
+  energy_pj   energy drawn from VDD over that read's whole cycle
+  errors      bits wrong over both reads, sampled SAMPLE ns after each edge
+"""
+import sys
+
+from measure import logic, program as P, wave
+
+SAMPLE = 9.5   # ns after the edge
+
+
+def measure(rec, cycles=None):
+    cycles = P.read() if cycles is None else cycles
+    vdd = logic.supply(rec)
+    reads = [(k, c) for k, c in P.cycle_edges(cycles) if c.op == "R"]
+    if len(reads) < 2:
+        raise wave.WaveError("the program needs a read before the measured one")
+    wrong = 0
+    for k, c in reads[-2:]:
+        q = logic.read_word(rec, (P.edge_time(k) + SAMPLE) * 1e-9, vdd)
+        wrong += logic.compare(q, c.data, range(P.BITS))
+    (k0, before), (k, c) = reads[-2], reads[-1]
+    t_nom = P.edge_time(k) * 1e-9
+    win0, win1 = t_nom - 1e-9, t_nom + P.PERIOD * 1e-9
+    rises = rec.crossings("v(clk)", vdd / 2, "rise", after=win0, before=t_nom + 1e-9)
+    falls = rec.crossings("v(clk)", vdd / 2, "fall", after=t_nom, before=win1)
+    if len(rises) != 1 or not falls:
+        raise wave.WaveError(f"{rec.path}: no clean CLK edge pair at {t_nom:g} s")
+    t_edge, t_fall = rises[0], falls[0]
+    last = None
+    for b in range(P.BITS):
+        new = (c.data >> b) & 1
+        old = (before.data >> b) & 1
+        if new == old:
+            continue
+        xs = rec.crossings(f"v(q{b})", vdd / 2, "rise" if new else "fall",
+                           after=t_edge, before=t_edge + P.PERIOD * 1e-9)
+        if not xs:
+            last = None
+            break
+        last = xs[0] if last is None else max(last, xs[0])
+    out = {"errors": wrong}
+    if last is not None and wrong == 0:
+        out["access_ns"] = (last - t_edge) * 1e9
+        out["margin_ns"] = (t_fall - last) * 1e9
+    # energy over the measured read's cycle, from the edge to the next edge
+    charge = -rec.integral("i(vdd)", t_edge, t_edge + P.PERIOD * 1e-9)
+    out["energy_pj"] = charge * vdd * 1e12
+    return out
+
+
+def main():
+    try:
+        out = measure(wave.read(wave.run_dir() / "read.txt"))
+    except wave.WaveError as e:
+        print(f"read measure failed: {e}", file=sys.stderr)
+        return 1
+    wave.figure("errors", out["errors"], "{:d}")
+    if "access_ns" in out:
+        wave.figure("access_ns", out["access_ns"])
+        wave.figure("margin_ns", out["margin_ns"])
+    wave.figure("energy_pj", out["energy_pj"])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

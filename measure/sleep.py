@@ -1,0 +1,314 @@
+"""Sleep bench measure: retention over 1 us of sleep, wake to the first read,
+the reads after a reset in the middle of a sleep, and accesses presented
+while READY = 0 (DR-1, DR-2, DR-6, DR-11).
+
+Reads sleep.txt in the run folder, written by benches/sleep.sp: time, v(vdd),
+the pins v(clk) v(ce) v(we) v(a0)..v(a3) v(rst_n) v(ready), the sequencer's
+S_REQ (the one column whose name ends in s_req), v(q0)..v(q15), and any
+stored nodes of the array (names ending in .q) or .qb)). The accesses are
+read off the pins at each rising edge of CLK (CE, WE, A and READY are valid
+there): an access is legal where READY is high at its edge and blocked
+where READY is low. A read that the host held back (it gates its CE with
+READY) is missing, never assumed. The array holds a checkerboard, which no
+legal access rewrites.
+
+Sleeps are the intervals where S_REQ is above vdd/2; the bench sleeps four
+times. The first sleep must last 1 us or more; the second is ended by an
+RST_N pulse inside it. Blocked accesses come in runs on consecutive edges
+(same operation and address); the last edge of each run must be the edge
+after which READY rises, either a wake edge (S_REQ high there) or the first
+edge after a reset (RST_N released in the cycle before it). There must be
+exactly four runs: a read and a write at a wake edge, a read and a write at
+the first edge after a reset.
+
+Figures:
+  errors        real bits read wrong after the first sleep: the legal reads
+                between the wake and the second sleep (WAKE_WORDS, first read
+                included); an expected read that did not happen counts all
+                its real bits
+  wake_ns       S_REQ falling through vdd/2 (the sequencer's release of S) to
+                the last Q bit crossing vdd/2 on the first legal read after
+                it; printed only if that read is word 15, every bit changed
+                and every bit is right
+  reset_errors  real bits read wrong by the legal reads between the release
+                of the reset in the second sleep and the third sleep
+                (RESET_WORDS), counted as errors
+  blocked_errors
+                for each blocked read run, the Q bits (all 16) that crossed
+                vdd/2 or differ in level between BEFORE ns before its first
+                edge and SAMPLE ns after its last edge; for each blocked
+                write run, the real bits read wrong by the next legal read
+                of its word (all its real bits if there is none)
+  sleep_ns      length of the first sleep (S_REQ high)
+  wake_q1_min_v, wake_q0_max_v
+                lowest stored '1' and highest stored '0' of the probed cells
+                from the release of S to WAKE_WINDOW ns after it (DR-11)
+Exits non-zero, printing nothing, when the record is missing, garbled or
+lacks an event the figures rest on.
+"""
+import sys
+
+from measure import logic, program as P, wave
+
+RECORD = "sleep.txt"
+SAMPLE = 9.5              # ns after a read's edge: latched data, before the next edge
+BEFORE = 0.5              # ns before a blocked run's first edge: Q as it was
+PERIOD = P.PERIOD         # ns, one clock cycle
+MIN_SLEEP_NS = 1000.0     # the retention row's 1 us
+WAKE_WINDOW = 20.0        # ns after the release of S for the stored-node extremes
+WAKE_WORDS = [P.FAR_WORD] + list(range(P.WORDS))   # word 15 first: RBL must fall on bit 15
+RESET_WORDS = list(range(P.WORDS))                 # word 0 first: every Q bit changes after word 15
+SLEEPS = 4
+# blocked runs the bench must present: (operation, where its last edge is)
+BLOCKED_RUNS = {("R", "wake"), ("W", "wake"), ("R", "reset"), ("W", "reset")}
+
+PINS = ["v(clk)", "v(ce)", "v(we)", "v(a0)", "v(a1)", "v(a2)", "v(a3)", "v(rst_n)", "v(ready)"]
+
+
+def s_req(rec):
+    """Name of the S_REQ column: v(xm.s_req) in the bench, v(s_req) in tests."""
+    found = [n for n in rec.names if n.endswith("s_req)")]
+    if len(found) != 1:
+        raise wave.WaveError(f"{rec.path}: {len(found)} S_REQ columns, not one")
+    return found[0]
+
+
+def edges(rec, vdd):
+    """Rising edges of CLK (s) followed by at least SAMPLE ns of record."""
+    return [t for t in rec.crossings("v(clk)", vdd / 2, "rise")
+            if rec.t[-1] - t >= SAMPLE * 1e-9]
+
+
+def accesses(rec, vdd):
+    """[(edge time s, 'R' or 'W', address, legal)] of every rising edge with
+    CE high; legal when READY is high at that edge."""
+    for name in PINS:
+        rec[name]  # WaveError if absent
+    vh = vdd / 2
+    out = []
+    for t in edges(rec, vdd):
+        if rec.at("v(ce)", t) <= vh:
+            continue
+        op = "W" if rec.at("v(we)", t) > vh else "R"
+        addr = sum(1 << i for i in range(4) if rec.at(f"v(a{i})", t) > vh)
+        out.append((t, op, addr, rec.at("v(ready)", t) > vh))
+    return out
+
+
+def sleeps(rec, vdd):
+    """[(start, end)] in s of each interval with S_REQ high."""
+    vh = vdd / 2
+    name = s_req(rec)
+    rises = rec.crossings(name, vh, "rise")
+    falls = rec.crossings(name, vh, "fall")
+    out = []
+    for r in rises:
+        f = [x for x in falls if x > r]
+        out.append((r, f[0] if f else None))
+    return out
+
+
+def match(reads, words):
+    """Pair the expected words with the reads that happened, keeping both in
+    order and pairing as many as possible (a longest common subsequence of
+    addresses): the host holds reads back, it never reorders them. Returns
+    ([(word, read or None)], [reads not expected])."""
+    n, m = len(words), len(reads)
+    best = [[0] * (m + 1) for _ in range(n + 1)]
+    for i in range(n - 1, -1, -1):
+        for j in range(m - 1, -1, -1):
+            if words[i] == reads[j][2]:
+                best[i][j] = best[i + 1][j + 1] + 1
+            else:
+                best[i][j] = max(best[i + 1][j], best[i][j + 1])
+    pairs, extra, i, j = [], [], 0, 0
+    while i < n:
+        if j < m and words[i] == reads[j][2] and best[i][j] == best[i + 1][j + 1] + 1:
+            pairs.append((words[i], reads[j]))
+            i, j = i + 1, j + 1
+        elif j < m and best[i][j + 1] >= best[i + 1][j]:
+            extra.append(reads[j])
+            j += 1
+        else:
+            pairs.append((words[i], None))
+            i += 1
+    return pairs, extra + reads[j:]
+
+
+def read_errors(rec, vdd, reads, words):
+    """Wrong real bits over the expected reads; a missing read counts all its
+    real bits, and an unexpected read is still checked."""
+    pairs, extra = match(reads, words)
+    wrong = 0
+    for w, r in pairs:
+        if r is None:
+            wrong += len(P.real_bits(w))
+            continue
+        q = logic.read_word(rec, r[0] + SAMPLE * 1e-9, vdd)
+        wrong += logic.compare(q, P.checkerboard(w), P.real_bits(w))
+    for t, _, a, _ in extra:
+        q = logic.read_word(rec, t + SAMPLE * 1e-9, vdd)
+        wrong += logic.compare(q, P.checkerboard(a), P.real_bits(a))
+    return wrong
+
+
+def wake_time(rec, vdd, release, first):
+    """ns from the release of S to the last Q crossing of the first read, or
+    None unless it is word 15 and every bit changed to its right value."""
+    if first is None:
+        return None
+    t0, op, addr, _ = first
+    if op != "R" or addr != P.FAR_WORD:
+        return None
+    t1 = t0 + SAMPLE * 1e-9
+    want = P.checkerboard(addr)
+    before = logic.read_word(rec, t0, vdd)
+    after = logic.read_word(rec, t1, vdd)
+    last = None
+    for b in range(P.BITS):
+        bit = (want >> b) & 1
+        if after[b] != bit or before[b] != 1 - bit:
+            return None
+        cross = rec.crossings(f"v(q{b})", vdd / 2, after=t0, before=t1)
+        if not cross:
+            return None
+        last = cross[-1] if last is None else max(last, cross[-1])
+    return (last - release) * 1e9
+
+
+def stored_extremes(rec, vdd, release):
+    """(lowest '1', highest '0') of the stored nodes from the release of S to
+    WAKE_WINDOW after it; None where no node of that state was probed."""
+    names = [n for n in rec.names if n.endswith(".q)") or n.endswith(".qb)")]
+    end = min(release + WAKE_WINDOW * 1e-9, rec.t[-1])
+    inside = (rec.t >= release) & (rec.t <= end)
+    ones, zeros = [], []
+    for n in names:
+        v = rec[n][inside]
+        if rec.at(n, release) > vdd / 2:
+            ones.append(float(v.min()))
+        else:
+            zeros.append(float(v.max()))
+    return (min(ones) if ones else None), (max(zeros) if zeros else None)
+
+
+def blocked_runs(rec, vdd, acc):
+    """[(op, address, first edge s, last edge s, 'wake' or 'reset')] of the
+    blocked accesses, joined into runs on consecutive edges; WaveError unless
+    they are exactly the runs of BLOCKED_RUNS, each ending at the edge after
+    which READY rises."""
+    vh = vdd / 2
+    ticks = edges(rec, vdd)
+    index = {t: i for i, t in enumerate(ticks)}
+    runs = []
+    for t, op, addr, legal in acc:
+        if legal:
+            continue
+        last = runs[-1] if runs else None
+        if last and last[0] == op and last[1] == addr and index[t] == index[last[3]] + 1:
+            runs[-1] = (op, addr, last[2], t)
+        else:
+            runs.append((op, addr, t, t))
+    out = []
+    for op, addr, t0, t1 in runs:
+        where = f"blocked {op} of word {addr} at {t0 * 1e9:.1f}-{t1 * 1e9:.1f} ns"
+        i = index[t1]
+        if i + 1 >= len(ticks) or rec.at("v(ready)", ticks[i + 1]) <= vh:
+            raise wave.WaveError(f"{rec.path}: {where}: READY is not high at the next edge")
+        if rec.at(s_req(rec), t1) > vh:
+            kind = "wake"
+        elif rec.crossings("v(rst_n)", vh, "rise", after=t1 - PERIOD * 1e-9, before=t1):
+            kind = "reset"
+        else:
+            raise wave.WaveError(f"{rec.path}: {where}: its last edge is neither a wake edge "
+                                 "nor the first edge after a reset")
+        out.append((op, addr, t0, t1, kind))
+    found = sorted((op, kind) for op, _, _, _, kind in out)
+    if found != sorted(BLOCKED_RUNS):
+        raise wave.WaveError(f"{rec.path}: blocked runs {found}, the bench presents "
+                             f"{sorted(BLOCKED_RUNS)}")
+    return out
+
+
+def blocked_errors(rec, vdd, acc):
+    """Bits changed by the blocked accesses (see the module's docstring)."""
+    vh = vdd / 2
+    wrong = 0
+    for op, addr, t0, t1, _ in blocked_runs(rec, vdd, acc):
+        if op == "R":
+            start, end = t0 - BEFORE * 1e-9, t1 + SAMPLE * 1e-9
+            before = logic.read_word(rec, start, vdd)
+            after = logic.read_word(rec, end, vdd)
+            for b in range(P.BITS):
+                crossed = rec.crossings(f"v(q{b})", vh, after=start, before=end)
+                if before[b] is None or after[b] != before[b] or crossed:
+                    wrong += 1
+            continue
+        later = [a for a in acc if a[3] and a[0] > t1 and a[1] == "R" and a[2] == addr]
+        if not later:
+            wrong += len(P.real_bits(addr))
+            continue
+        q = logic.read_word(rec, later[0][0] + SAMPLE * 1e-9, vdd)
+        wrong += logic.compare(q, P.checkerboard(addr), P.real_bits(addr))
+    return wrong
+
+
+def figures(rec):
+    """The bench's figures as an ordered dict; WaveError when an event the
+    figures rest on is missing."""
+    vdd = logic.supply(rec)
+    vh = vdd / 2
+    acc = accesses(rec, vdd)
+    slp = sleeps(rec, vdd)
+    if len(slp) != SLEEPS:
+        raise wave.WaveError(f"{rec.path}: S_REQ rose {len(slp)} times, the bench sleeps {SLEEPS} times")
+    (s1, e1), (s2, e2), (s3, _) = slp[0], slp[1], slp[2]
+    if e1 is None or e2 is None:
+        raise wave.WaveError(f"{rec.path}: S_REQ never fell after the first or second sleep")
+    sleep_ns = (e1 - s1) * 1e9
+    if sleep_ns < MIN_SLEEP_NS:
+        raise wave.WaveError(f"{rec.path}: the first sleep lasted {sleep_ns:.1f} ns, under 1 us")
+    rst_low = rec.crossings("v(rst_n)", vh, "fall", after=s2, before=e2)
+    rst_high = rec.crossings("v(rst_n)", vh, "rise", after=rst_low[0]) if rst_low else []
+    if not rst_low or not rst_high or rst_high[0] > s3:
+        raise wave.WaveError(f"{rec.path}: no RST_N pulse inside the second sleep")
+    released = rst_high[0]
+
+    legal_reads = [a for a in acc if a[3] and a[1] == "R"]
+    wake_reads = [a for a in legal_reads if e1 < a[0] < s2]
+    reset_reads = [a for a in legal_reads if released < a[0] < s3]
+    pairs, _ = match(wake_reads, WAKE_WORDS)
+    first = wake_reads[0] if wake_reads else None
+    if pairs[0][1] is not first:
+        first = None    # the first read after the wake is not the expected word 15
+    out = {
+        "errors": read_errors(rec, vdd, wake_reads, WAKE_WORDS),
+        "wake_ns": wake_time(rec, vdd, e1, first),
+        "reset_errors": read_errors(rec, vdd, reset_reads, RESET_WORDS),
+        "blocked_errors": blocked_errors(rec, vdd, acc),
+        "sleep_ns": sleep_ns,
+    }
+    q1, q0 = stored_extremes(rec, vdd, e1)
+    out["wake_q1_min_v"] = q1
+    out["wake_q0_max_v"] = q0
+    return out
+
+
+FORMATS = {"errors": "{:d}", "reset_errors": "{:d}", "blocked_errors": "{:d}"}
+
+
+def main():
+    try:
+        rec = wave.read(wave.run_dir() / RECORD)
+        found = figures(rec)
+    except wave.WaveError as e:
+        print(f"sleep measure failed: {e}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        if value is not None:
+            wave.figure(name, value, FORMATS.get(name, "{:.6g}"))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

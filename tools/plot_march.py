@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+"""Plot the march's read-back: one row per read, one column per bit, each
+real cell coloured by what it read (right 1, right 0, wrong), lumped bits
+grey; beside it the Q waveforms of the two far bits.
+
+Usage: python3 tools/plot_march.py RECORD [RECORD ...] OUT.png
+Each RECORD is a march.txt written by the march bench (its run folder).
+"""
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from measure import logic, march, program as P, wave  # noqa: E402
+
+
+def grid(rec):
+    vdd = logic.supply(rec)
+    rows = []
+    for k, c in P.cycle_edges(P.march()):
+        if c.op != "R":
+            continue
+        q = logic.read_word(rec, (P.edge_time(k) + march.SAMPLE) * 1e-9, vdd)
+        real = set(P.real_bits(c.addr))
+        row = []
+        for b in range(P.BITS):
+            if b not in real:
+                row.append(0.5)
+            elif q[b] != (c.data >> b) & 1:
+                row.append(-1)
+            else:
+                row.append(q[b])
+        rows.append(row)
+    return np.array(rows), vdd
+
+
+def main(argv):
+    if len(argv) < 3:
+        sys.exit(__doc__)
+    recs = [wave.read(p) for p in argv[1:-1]]
+    fig, axes = plt.subplots(2, len(recs), figsize=(4.2 * len(recs), 7), squeeze=False,
+                             gridspec_kw={"height_ratios": [3, 1]})
+    cmap = matplotlib.colors.ListedColormap(["red", "white", "lightgrey", "black"])
+    norm = matplotlib.colors.BoundaryNorm([-1.5, -0.5, 0.25, 0.75, 1.5], cmap.N)
+    for i, (path, rec) in enumerate(zip(argv[1:-1], recs)):
+        g, vdd = grid(rec)
+        wrong, checked = march.errors(rec)
+        ax = axes[0][i]
+        ax.imshow(g[:, ::-1], cmap=cmap, norm=norm, aspect="auto", interpolation="nearest")
+        ax.set_xticks(range(0, 16, 3))
+        ax.set_xticklabels([str(15 - x) for x in range(0, 16, 3)])
+        ax.set_xlabel("bit")
+        ax.set_ylabel("read (16 words of checkerboard, then inverse)")
+        ax.set_title(f"{vdd:.2f} V: {wrong} of {checked} wrong", fontsize=9)
+        ax = axes[1][i]
+        t = rec.t * 1e9
+        for b, col in ((15, "C0"), (14, "C1")):
+            ax.plot(t, rec[f"v(q{b})"], col, lw=0.6, label=f"Q{b}")
+        ax.set_xlabel("time (ns)")
+        ax.set_ylabel("V")
+        ax.legend(fontsize=7, loc="upper right")
+    fig.suptitle("sram16x16 march read-back (schematic, black 1, white 0, red wrong, grey lumped)",
+                 fontsize=9)
+    fig.tight_layout()
+    fig.savefig(argv[-1], dpi=80)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
