@@ -1,8 +1,4 @@
 read: the far word read at its slowest data, one read cycle measured
-* Whole macro (transistor top + sleep sequencer in d_cosim) driven by the host
-* of benches/inc/read_host.sp (generated from measure/program.py); every Q
-* loaded by its next stage (benches/inc/qload.sp). The Python post
-* measure/read.py reads read.txt and prints the figures.
 .include $ROOT/benches/inc/sram_macro.sp
 .include $ROOT/benches/inc/read_host.sp
 .include $ROOT/benches/inc/qload.sp
@@ -14,7 +10,7 @@ read: the far word read at its slowest data, one read cycle measured
 VDD vdd 0 PWL(0 0 2n {vdd})
 VDDL vddl 0 PWL(0 0 2n {vdd})
 Xhost clk rst_n sleep_req ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 host_read
-Xm clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 sleep_req rst_n ready vdd 0 sram_macro
+Xm clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 sleep_req rst_n ready vdd vdd 0 sram_macro
 Xl0 q0 vddl 0 qload
 Xl1 q1 vddl 0 qload
 Xl2 q2 vddl 0 qload
@@ -36,11 +32,15 @@ Xl15 q15 vddl 0 qload
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vdd)
-* the ngspice default reltol (1e-3) for this whole-macro run: its figures are
-* logic levels and ns, and the configuration's 1e-4 (for the pA of the leak
-* bench) costs twice the time points; a 100 ps step bounds the time step
-option reltol=1e-3
-tran 100p 70n
+* logic levels and ns: the configuration's reltol (1e-4, for the pA of the
+* leak bench) would cost twice the time points; the fourth tran argument
+* lifts the step bound from the 100 ps print step to 1 ns. Trapezoidal
+* integration damped by xmu 0.4: plain trap rang at the host's 200 ohm input
+* nodes in the power-up ramp and stopped the run at ss with "timestep too
+* small"
+option reltol=1e-3 klu method=trap xmu=0.4
+tran 100p 70n 0 1n
+rusage all
 wrdata read.txt v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vdd)
 .endc
 .end

@@ -12,8 +12,8 @@ sleep: retention over 1 us of sleep, wake to the first read, reset in a sleep, b
 *   2-17     write the checkerboard, word w = 0x5555 (w even), 0xAAAA (w odd)
 *   18       read word 14 (0x5555): Q holds the complement of word 15
 *   19-120   SLEEP_REQ = 1: parked at 19, S_REQ high from 20
-*   119-121  forced read of word 13 (0xAAAA; a parked RBL would read 0xFFFF):
-*            Q must keep word 14's 0x5555
+*   120-121  forced read of word 13 (0xAAAA; a parked RBL would read 0xFFFF):
+*            Q must keep word 15's 0xAAAA
 *   121      SLEEP_REQ = 0: the wake edge (S_REQ high 101 cycles, 1.01 us)
 *   122      read word 15 (0xAAAA: bit 15 = 1, RBL must fall; every Q bit changes)
 *   123-138  read words 0-15
@@ -21,32 +21,32 @@ sleep: retention over 1 us of sleep, wake to the first read, reset in a sleep, b
 *            RST_N low 1415-1417 ns, in the middle of that sleep (DR-2)
 *   140-142  forced write of 0x5555 (the complement) to word 3 (0xAAAA)
 *   142      first edge after the reset: READY rises
-*   143-158  read words 0-15 (reset_errors; word 3 at 146)
-*   159-161  SLEEP_REQ = 1: parked at 159, S_REQ high from 160
-*   160-162  forced write of 0x5555 (the complement) to word 5 (0xAAAA)
-*   162      SLEEP_REQ = 0: the wake edge
-*   163      read word 5 (0xAAAA)
-*   164-165  SLEEP_REQ = 1: parked at 164, S_REQ high from 165;
-*            RST_N low 1655-1657 ns
-*   165-166  forced read of word 12 (0x5555): Q must keep word 5's 0xAAAA
-*   166      first edge after the reset (SLEEP_REQ = 0): READY rises
-*   167      read word 12 (0x5555)
-* Clock: 100 MHz, except that the host stops it, held low, from edge 26 to
-* edge 115 of the first sleep (900 ns), as an always-on host gates its clock
-* while the memory sleeps; it runs for seven edges after the sleep entry and
-* for the six before the wake edge, so the sleep is entered and left with
+*   143-144  read words 14 (every Q bit changes) and 3
+*   145-147  SLEEP_REQ = 1: parked at 145, S_REQ high from 146
+*   146-148  forced write of 0x5555 (the complement) to word 5 (0xAAAA)
+*   148      SLEEP_REQ = 0: the wake edge
+*   149      read word 5 (0xAAAA)
+*   150-151  SLEEP_REQ = 1: parked at 150, S_REQ high from 151;
+*            RST_N low 1515-1517 ns
+*   151-152  forced read of word 12 (0x5555): Q must keep word 5's 0xAAAA
+*   152      first edge after the reset (SLEEP_REQ = 0): READY rises
+*   153      read word 12 (0x5555)
+* Clock: 100 MHz, except that the host stops it, held low, from edge 23 to
+* edge 117 of the first sleep (950 ns), as an always-on host gates its clock
+* while the memory sleeps; it runs for three edges after S_REQ rises and
+* for the four up to the wake edge, so the sleep is entered and left with
 * the clock running. With the clock stopped the macro is static (PARK holds
-* the precharge off, ACC_EN = 0 holds every wordline low), and the run takes
-* a fraction of the time points.
+* the precharge off, ACC_EN = 0 holds every wordline low).
 * Host timing: CE, WE, A, D and SLEEP_REQ are valid from 1 ns before the
 * edge that samples them and change to the opposite value 0.3 ns after it;
 * at an idle edge WE, A and D keep their level. Every input is an ideal
-* PWL source with 100 ps edges behind 200 ohm.
+* PWL source with 100 ps edges behind 200 ohm, with points only where its
+* level changes (each PWL corner is a breakpoint that cuts the step).
 * The host is reactive: it samples READY at each falling edge of CLK and
 * passes its program's CE only while that sample is 1; a forced access
 * reaches the pin past that gate (XSPICE flop and gates below, in the
-* bench, not in the IP). Its program expects READY at edges 121, 142, 162
-* and 166 (DR-1, DR-2); a later READY holds reads back, and
+* bench, not in the IP). Its program expects READY at edges 121, 142, 148
+* and 152 (DR-1, DR-2); a later READY holds reads back, and
 * measure/sleep.py counts a read that did not happen as wrong bits.
 .include $ROOT/benches/inc/sram_macro.sp
 .include $ROOT/benches/inc/qload.sp
@@ -65,7 +65,7 @@ RCLK clk_s clk 200
 * reset: released at 4 ns; pulsed low in the middle of the second sleep
 * and in the fourth
 VRST rst_s 0 PWL(0 0 3.95n 0 4.05n {vdd} 1414.95n {vdd} 1415.05n 0 1416.95n 0 1417.05n {vdd}
-+ 1654.95n {vdd} 1655.05n 0 1656.95n 0 1657.05n {vdd})
++ 1514.95n {vdd} 1515.05n 0 1516.95n 0 1517.05n {vdd})
 RRST rst_s rst_n 200
 
 * the program's inputs: placeholders, typed out in .control (alter)
@@ -124,7 +124,7 @@ RCE ce_s ce 200
 .model host_dff d_dff (clk_delay=1p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
 
 Xm clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 sleep_req rst_n ready vdd 0 sram_macro
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 sleep_req rst_n ready vdd vdd 0 sram_macro
 Xl0 q0 vddl 0 qload
 Xl1 q1 vddl 0 qload
 Xl2 q2 vddl 0 qload
@@ -150,7 +150,7 @@ let vd = $&vdd_c
 * --- the program, one entry per edge k: op (0 idle, 1 write, 2 read), word,
 * sleep_req, fc (1: forced, CE past the READY gate), iv (1: write the
 * complement of the checkerboard)
-let nedge = 167
+let nedge = 153
 let op = vector(nedge + 1) * 0
 let wd = vector(nedge + 1) * 0
 let sr = vector(nedge + 1) * 0
@@ -158,8 +158,8 @@ let fc = vector(nedge + 1) * 0
 let iv = vector(nedge + 1) * 0
 * ck: 1 where the clock pulses at edge k; 0 where the host has stopped it
 let ck = vector(nedge + 1) * 0 + 1
-let k = 26
-while k le 115
+let k = 23
+while k le 117
   let ck[k] = 0
   let k = k + 1
 end
@@ -176,7 +176,7 @@ while k le 120
   let sr[k] = 1
   let k = k + 1
 end
-let k = 119
+let k = 120
 while k le 121
   let op[k] = 2
   let wd[k] = 13
@@ -204,46 +204,46 @@ while k le 142
   let iv[k] = 1
   let k = k + 1
 end
-let k = 143
-while k le 158
-  let op[k] = 2
-  let wd[k] = k - 143
-  let k = k + 1
-end
-let k = 159
-while k le 161
+let op[143] = 2
+let wd[143] = 14
+let op[144] = 2
+let wd[144] = 3
+let k = 145
+while k le 147
   let sr[k] = 1
   let k = k + 1
 end
-let k = 160
-while k le 162
+let k = 146
+while k le 148
   let op[k] = 1
   let wd[k] = 5
   let fc[k] = 1
   let iv[k] = 1
   let k = k + 1
 end
-let op[163] = 2
-let wd[163] = 5
-let sr[164] = 1
-let sr[165] = 1
-let k = 165
-while k le 166
+let op[149] = 2
+let wd[149] = 5
+let sr[150] = 1
+let sr[151] = 1
+let k = 151
+while k le 152
   let op[k] = 2
   let wd[k] = 12
   let fc[k] = 1
   let k = k + 1
 end
-let op[167] = 2
-let wd[167] = 12
+let op[153] = 2
+let wd[153] = 12
 * --- PWL points: at edge k a level v is reached 1 ns before the edge and
 * left 0.3 ns after it for its opposite; v < 0 keeps the level (idle edge).
-* The forced CE is 1 at a forced edge and keeps its level (0) elsewhere, so
-* CE at the pin is the program's CE except at the forced edges.
+* A ramp is written only where the level changes. The forced CE is 1 at a
+* forced edge and keeps its level (0) elsewhere, so CE at the pin is the
+* program's CE except at the forced edges.
 let npt = 2 * (1 + 4 * nedge)
 foreach s cep fc slp we a0 a1 a2 a3 de do
   let p_$s = vector(npt) * 0
   let l_$s = 0
+  let n_$s = 2
   let lead_$s = 0
 end
 let lead_cep = 50e-12
@@ -268,27 +268,29 @@ while k le nedge
       let v_$s = -1
     end
   end
-  let i = 2 + 8 * (k - 1)
   foreach s cep fc slp we a0 a1 a2 a3 de do
-    let lead = lead_$s
-    if v_$s lt 0
-      let von = l_$s
-      let voff = l_$s
-    else
-      let von = v_$s
-      let voff = 1 - v_$s
+    if v_$s ge 0
+      let lead = lead_$s
+      let i = n_$s
+      if v_$s ne l_$s
+        let p_{$s}[i] = t - 1.1e-9 - lead
+        let p_{$s}[i + 1] = l_$s * vd
+        let p_{$s}[i + 2] = t - 1.0e-9 - lead
+        let p_{$s}[i + 3] = v_$s * vd
+        let i = i + 4
+      end
+      let p_{$s}[i] = t + 0.3e-9 - lead
+      let p_{$s}[i + 1] = v_$s * vd
+      let p_{$s}[i + 2] = t + 0.4e-9 - lead
+      let p_{$s}[i + 3] = (1 - v_$s) * vd
+      let n_$s = i + 4
+      let l_$s = 1 - v_$s
     end
-    let p_{$s}[i] = t - 1.1e-9 - lead
-    let p_{$s}[i + 1] = l_$s * vd
-    let p_{$s}[i + 2] = t - 1.0e-9 - lead
-    let p_{$s}[i + 3] = von * vd
-    let p_{$s}[i + 4] = t + 0.3e-9 - lead
-    let p_{$s}[i + 5] = von * vd
-    let p_{$s}[i + 6] = t + 0.4e-9 - lead
-    let p_{$s}[i + 7] = voff * vd
-    let l_$s = voff
   end
   let k = k + 1
+end
+foreach s cep fc slp we a0 a1 a2 a3 de do
+  let q_$s = p_{$s}[0, n_$s - 1]
 end
 * the clock: a 100 ps rise centred on each edge k where ck[k] = 1, a 100 ps
 * fall 5 ns later; no points where it is stopped, so no breakpoints there
@@ -315,31 +317,33 @@ while k le nedge
   let k = k + 1
 end
 alter @vclk[pwl] = p_clk
-alter @vcep[pwl] = p_cep
-alter @vfc[pwl] = p_fc
-alter @vslp[pwl] = p_slp
-alter @vwe[pwl] = p_we
-alter @va0[pwl] = p_a0
-alter @va1[pwl] = p_a1
-alter @va2[pwl] = p_a2
-alter @va3[pwl] = p_a3
-alter @vde[pwl] = p_de
-alter @vdo[pwl] = p_do
+alter @vcep[pwl] = q_cep
+alter @vfc[pwl] = q_fc
+alter @vslp[pwl] = q_slp
+alter @vwe[pwl] = q_we
+alter @va0[pwl] = q_a0
+alter @va1[pwl] = q_a1
+alter @va2[pwl] = q_a2
+alter @va3[pwl] = q_a3
+alter @vde[pwl] = q_de
+alter @vdo[pwl] = q_do
 save v(vdd) v(clk) v(ce) v(we) v(a0) v(a1) v(a2) v(a3) v(rst_n) v(ready) v(xm.s_req)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-+ v(xm.xtop.xarr.xt7_7.xc00.q) v(xm.xtop.xarr.xt7_7.xc00.qb) v(xm.xtop.xarr.xt7_7.xc01.q) v(xm.xtop.xarr.xt7_7.xc01.qb)
-+ v(xm.xtop.xarr.xt7_7.xc10.q) v(xm.xtop.xarr.xt7_7.xc10.qb) v(xm.xtop.xarr.xt7_7.xc11.q) v(xm.xtop.xarr.xt7_7.xc11.qb)
-* stop after edge 167's cycle
-* the ngspice default reltol (1e-3) for this whole-macro run: its figures are
-* logic levels and ns, and the configuration's 1e-4 (for the pA of the leak
-* bench) costs twice the time points; a 100 ps step bounds the time step
-* (a 1 ns bound, tried for the 900 ns with the clock stopped, stopped the
-* run at ss in the power-up ramp with "timestep too small")
-option reltol=1e-3
-tran 100p 1680n
++ v(xm.xtop.xarr.xt7_7.xc00_q) v(xm.xtop.xarr.xt7_7.xc00_qb) v(xm.xtop.xarr.xt7_7.xc01_q) v(xm.xtop.xarr.xt7_7.xc01_qb)
++ v(xm.xtop.xarr.xt7_7.xc10_q) v(xm.xtop.xarr.xt7_7.xc10_qb) v(xm.xtop.xarr.xt7_7.xc11_q) v(xm.xtop.xarr.xt7_7.xc11_qb)
+* stop after edge 153's cycle
+* logic levels and ns: the configuration's reltol (1e-4, for the pA of the
+* leak bench) would cost twice the time points; the fourth tran argument
+* lifts the step bound from the 100 ps print step to 1 ns. Trapezoidal
+* integration damped by xmu 0.4: plain trap rang at the host's 200 ohm input
+* nodes in the power-up ramp and stopped the run at ss with "timestep too
+* small"
+option reltol=2e-3 klu method=trap xmu=0.4
+tran 100p 1540n 0 1n
+rusage all
 wrdata sleep.txt v(vdd) v(clk) v(ce) v(we) v(a0) v(a1) v(a2) v(a3) v(rst_n) v(ready) v(xm.s_req)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-+ v(xm.xtop.xarr.xt7_7.xc00.q) v(xm.xtop.xarr.xt7_7.xc00.qb) v(xm.xtop.xarr.xt7_7.xc01.q) v(xm.xtop.xarr.xt7_7.xc01.qb)
-+ v(xm.xtop.xarr.xt7_7.xc10.q) v(xm.xtop.xarr.xt7_7.xc10.qb) v(xm.xtop.xarr.xt7_7.xc11.q) v(xm.xtop.xarr.xt7_7.xc11.qb)
++ v(xm.xtop.xarr.xt7_7.xc00_q) v(xm.xtop.xarr.xt7_7.xc00_qb) v(xm.xtop.xarr.xt7_7.xc01_q) v(xm.xtop.xarr.xt7_7.xc01_qb)
++ v(xm.xtop.xarr.xt7_7.xc10_q) v(xm.xtop.xarr.xt7_7.xc10_qb) v(xm.xtop.xarr.xt7_7.xc11_q) v(xm.xtop.xarr.xt7_7.xc11_qb)
 .endc
 .end

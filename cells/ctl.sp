@@ -26,7 +26,7 @@
 *
 * Junctions: contacted diffusion W x 0.34 um; diffusion shared inside a stack
 * W x 0.2 um, half to each device (area W*0.1u, perimeter W+0.2u each).
-.subckt ctl CLK CE WE A0 A1 A2 A3 ACC_EN PARK AL0 AL1 AL2 AL3 ENB WEN REN PCH_N CKI PRK VDD VSS
+.subckt ctl CLK CE WE A0 A1 A2 A3 ACC_EN PARK AL0 AL1 AL2 AL3 ENB WEN WENB REN PCH_N CKI CKIB PRK VDD VSS
 
 * ---- clock input gates ------------------------------------------------------
 * CLK enters four gates: this inverter, and the ENB NAND2 and the WEN and REN
@@ -265,15 +265,23 @@ XMP114 PCH_N CLKB VDD VDD sg13_lv_pmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.68u
 XMP115 PCH_N RENDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMP116 PCH_N PARKB VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* ---- CKI = NAND2(CLKB, WENB) ----------------------------------------------------
-XMN117 WENB WEN VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMP117 WENB WEN VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 16 write-driver clock inputs and 80 um of wire, about 35 fF. CLKB PMOS W 1.2
-* raises CKI two stages after CLK (closes the data latches: their hold)
+* ---- WENB, CKI = NAND2(CLKB, WENB), CKIB ---------------------------------------
+* the write drivers' latch phases, shared by the 16 columns
+* WENB: 16 second-latch PMOS enables (W 0.9), 16 feedback NMOS enables, the
+* CKI NAND2 and 80 um of wire, about 35 fF
+XMN117 WENB WEN VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP117 WENB WEN VDD VDD sg13_lv_pmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* CKI: 16 first-latch PMOS enables (W 0.3), 16 feedback NMOS enables, the
+* CKIB inverter and 80 um of wire, about 30 fF. CLKB PMOS W 1.2 raises CKI
+* two stages after CLK (closes the data latches: their hold)
 XMN118 CKI CLKB k1 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.06p ad=0.204p ps=0.8u pd=1.88u
 XMN119 k1 WENB VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.06p ps=1.88u pd=0.8u
 XMP118 CKI CLKB VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMP119 CKI WENB VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* CKIB: 16 first-latch NMOS enables (W 0.15), 16 feedback PMOS enables and
+* 80 um of wire, about 25 fF
+XMN121 CKIB CKI VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMP121 CKIB CKI VDD VDD sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
 
 * ---- PRK driver ---------------------------------------------------------------
 * 16 park NMOS gates, 16 write drivers' NOR2 pairs and 80 um of wire, about

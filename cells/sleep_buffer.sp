@@ -5,7 +5,9 @@
 *   SB = !S_REQ (three inverters): 1024 NMOS sleep gates, 512 W 0.15 and 512
 *        W 0.3, L 0.13 (about 360 fF) plus its wire (about 420 fF).
 * Tapered chains sharing the input gate and the second stage. Aim: S and SB
-* settle (both edges) within about 2 ns at ss 0.9 V -20 C. In sleep (S = 1,
+* settle (both edges) within about 2 ns at ss 0.9 V -20 C; 2.41 ns measured
+* there with wcs wire (make crossings, X1), inside the low phase before the
+* first access. In sleep (S = 1,
 * SB = 0) the off NMOS of the S driver and the off PMOS of the SB driver leak,
 * so the last stages are no larger than that aim needs.
 * Junctions: contacted diffusion W x 0.34 um.

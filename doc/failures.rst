@@ -90,8 +90,8 @@ Whole-macro runs at the slow corner
    ``tran 100p 1680n 0 1n``; at ss it stopped at 1.024 ns with "timestep too
    small" (the same deck ran at ss with reltol 1e-4, with trap
    integration, or with the 100 ps bound; scratch copies of the signoff
-   deck). Fix: the sleep bench keeps the 100 ps bound of the other
-   whole-macro benches.
+   deck). The sleep bench then kept the 100 ps bound. Mended at its cause
+   in the second stage (item 11).
 9. **The sleep bench with the clock running took 41 minutes of CPU at tt.**
    Scratch copy of the signoff deck, tt, 0.9 V, reltol 1e-3, 100 ps step
    (2,448 s, on a loaded machine; an earlier run of the helper at 50 ps and
@@ -111,3 +111,34 @@ Seen and left as it is
     read bench at tt and ss, R2; the bench ran that point only because the
     stretch row read_0v8 sits at 0.8 V). 0.8 V is below the supply range,
     and read_0v8 is bound at tt only, where it is met (3.87 ns). Not mended.
+
+Simulation cost, second stage
+-----------------------------
+
+11. **Plain trapezoidal integration stopped the march at ss in the power-up
+    ramp.** With ``option klu method=trap``, reltol 2e-3 and a 1 ns step
+    bound, the march at ss, 0.9 V stopped at 1.024 ns ("timestep too small",
+    run ``build/lead/march_r2``); with the ramp stretched to 3.5 ns it
+    stopped at 2.23 ns, "trouble with node clk". The read at ss, 0.8 V
+    stopped the same way. Cause: undamped trapezoidal integration rings from
+    step to step on the stiff nodes behind the host's 200 ohm sources (a few
+    fF, a time constant of about 1 ps against steps of 100 ps), and the
+    Miller kick of the clock input gates as VDD passes their threshold set
+    it off until Newton failed. Fix: ``xmu=0.4`` (trapezoidal integration
+    with a little damping) in every whole-macro deck; the first 6 ns of the
+    same deck then ran at ss with 47 accepted points, and gear passed as
+    well (scratch copies of the signoff deck, ss, 0.9 V). The whole march at
+    ss with trap and xmu 0.4 took 569 s against 964 s for the first stage's
+    settings.
+12. **The slimmer write driver wrote 1 in place of 0 at fs and ss.** The
+    first cut of the shared-clock write driver kept two input inverters
+    before its data latch, as ctl's input latches have. March at fs, 0.9 V:
+    52 wrong bits, every 0 read back as 1, the written '1' node of the probed
+    cells at -0.012 V after the inverse pattern (run ``build/lead/march_r2``);
+    the sleep bench at ss read 38 wrong bits (``build/lead/sleep_a``). Cause:
+    the latch's NMOS side is shut by CKIB, now a global net that falls three
+    stages after CLK and late at fs and ss, where the NMOS is slow; D rising
+    0.3 ns after the edge went through two inverters and pulled the latch
+    node low before CKIB fell, while a falling D met the PMOS side already
+    shut by CKI. Fix: four input inverters again (36 devices a column,
+    against 42 in the first stage).

@@ -35,3 +35,17 @@ def read_word(rec, time, vdd):
 def compare(word_bits, expected, bits):
     """Number of wrong bits among `bits` (None counts as wrong)."""
     return sum(1 for b in bits if word_bits[b] != (expected >> b) & 1)
+
+
+def cell_node(rec, cell, node):
+    """Column name of a cell's inner node: v(CELL.NODE) on the schematic,
+    v(CELL_NODE) where the cell's tile is extracted."""
+    for name in (f"v({cell}.{node})", f"v({cell}_{node})"):
+        if name in rec.names:
+            return name
+    raise WaveError(f"{rec.path}: no column for node {node} of {cell}")
+
+
+def is_stored_node(name):
+    """True for a column of a cell's stored node (q or qb), either naming."""
+    return name.endswith((".q)", ".qb)", "_q)", "_qb)"))

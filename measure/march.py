@@ -53,7 +53,7 @@ def written_one_min(rec, cycles=None):
         for (word, bit), cell in PROBED.items():
             if word != c.addr:
                 continue
-            node = f"v({cell}.q)" if (c.data >> bit) & 1 else f"v({cell}.qb)"
+            node = logic.cell_node(rec, cell, "q" if (c.data >> bit) & 1 else "qb")
             t0 = (P.edge_time(k) + P.HIGH) * 1e-9
             t1 = P.edge_time(k + 1) * 1e-9
             inside = (rec.t >= t0) & (rec.t <= t1)

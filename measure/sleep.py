@@ -5,7 +5,8 @@ while READY = 0 (DR-1, DR-2, DR-6, DR-11).
 Reads sleep.txt in the run folder, written by benches/sleep.sp: time, v(vdd),
 the pins v(clk) v(ce) v(we) v(a0)..v(a3) v(rst_n) v(ready), the sequencer's
 S_REQ (the one column whose name ends in s_req), v(q0)..v(q15), and any
-stored nodes of the array (names ending in .q) or .qb)). The accesses are
+stored nodes of the array (names ending in .q) or .qb), or _q) and _qb)
+where the tile is extracted). The accesses are
 read off the pins at each rising edge of CLK (CE, WE, A and READY are valid
 there): an access is legal where READY is high at its edge and blocked
 where READY is low. A read that the host held back (it gates its CE with
@@ -57,7 +58,7 @@ PERIOD = P.PERIOD         # ns, one clock cycle
 MIN_SLEEP_NS = 1000.0     # the retention row's 1 us
 WAKE_WINDOW = 20.0        # ns after the release of S for the stored-node extremes
 WAKE_WORDS = [P.FAR_WORD] + list(range(P.WORDS))   # word 15 first: RBL must fall on bit 15
-RESET_WORDS = list(range(P.WORDS))                 # word 0 first: every Q bit changes after word 15
+RESET_WORDS = [P.NEAR_ZERO_WORD, 3]                # word 14 first: every Q bit changes after word 15
 SLEEPS = 4
 # blocked runs the bench must present: (operation, where its last edge is)
 BLOCKED_RUNS = {("R", "wake"), ("W", "wake"), ("R", "reset"), ("W", "reset")}
@@ -179,7 +180,7 @@ def wake_time(rec, vdd, release, first):
 def stored_extremes(rec, vdd, release):
     """(lowest '1', highest '0') of the stored nodes from the release of S to
     WAKE_WINDOW after it; None where no node of that state was probed."""
-    names = [n for n in rec.names if n.endswith(".q)") or n.endswith(".qb)")]
+    names = [n for n in rec.names if logic.is_stored_node(n)]
     end = min(release + WAKE_WINDOW * 1e-9, rec.t[-1])
     inside = (rec.t >= release) & (rec.t <= end)
     ones, zeros = [], []

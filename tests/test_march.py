@@ -110,6 +110,18 @@ def test_dip_on_the_node_holding_0_is_not_taken(tmp_path):
     assert rec.data[:, i].min() == pytest.approx(0.0, abs=1e-6)
 
 
+def extracted(cols):
+    """The same columns as named where the tile is extracted (xc00_q)."""
+    return [(name.replace(".q", "_q"), f) for name, f in cols]
+
+
+def test_written_node_known_answer_on_the_extracted_names(tmp_path):
+    rec = wave.read(macro_record(tmp_path / "march.txt", P.march(),
+                                 extra=extracted(probed_nodes({(16, 14, 14): 0.5}))))
+    assert "v(xm.xtop.xarr.xt7_7.xc00_q)" in rec.names
+    assert march.written_one_min(rec) == pytest.approx(VDD - 0.5, abs=0.01)
+
+
 def test_missing_probed_node_fails(tmp_path):
     cols = [c for c in probed_nodes() if c[0] != "v(xm.xtop.xarr.xt7_7.xc11.q)"]
     rec = wave.read(macro_record(tmp_path / "march.txt", P.march(), extra=cols))

@@ -25,19 +25,19 @@ SLEEP1 = (20, 121)                                  # S_REQ up at edge 20, down 
 WAKE_READS = {122: 15, **{123 + w: w for w in range(16)}}
 SLEEP2_UP = 140                                     # S_REQ up at edge 140
 RST_LOW, RST_HIGH = 1415e-9, 1417e-9                # reset pulse inside the second sleep
-RESET_READS = {143 + w: w for w in range(16)}
-SLEEP3 = (160, 162)                                 # S_REQ up at edge 160, down at the wake edge 162
-SLEEP4_UP = 165                                     # S_REQ up at edge 165
-RST2_LOW, RST2_HIGH = 1655e-9, 1657e-9              # reset pulse inside the fourth sleep
-LATE_READS = {163: 5, 167: 12}
+RESET_READS = {143: 14, 144: 3}
+SLEEP3 = (146, 148)                                 # S_REQ up at edge 146, down at the wake edge 148
+SLEEP4_UP = 151                                     # S_REQ up at edge 151
+RST2_LOW, RST2_HIGH = 1515e-9, 1517e-9              # reset pulse inside the fourth sleep
+LATE_READS = {149: 5, 153: 12}
 # accesses presented while READY = 0: edge -> (op, word); writes carry the complement
-FORCED = {**{k: ("R", 13) for k in (119, 120, 121)},
+FORCED = {**{k: ("R", 13) for k in (120, 121)},
           **{k: ("W", 3) for k in (140, 141, 142)},
-          **{k: ("W", 5) for k in (160, 161, 162)},
-          **{k: ("R", 12) for k in (165, 166)}}
-CLOCK_STOPPED = range(26, 116)                      # the host holds CLK low for edges 26-115
-LAST_EDGE = 167
-STOP = 1680e-9
+          **{k: ("W", 5) for k in (146, 147, 148)},
+          **{k: ("R", 12) for k in (151, 152)}}
+CLOCK_STOPPED = range(23, 118)                      # the host holds CLK low for edges 23-117
+LAST_EDGE = 153
+STOP = 1540e-9
 
 Q1 = "v(xm.xtop.xarr.xt7_7.xc11.q)"     # word 15 bit 15 = 1
 Q1B = "v(xm.xtop.xarr.xt7_7.xc00.qb)"   # word 14 bit 14 = 1, so qb = 0 and q = 1
@@ -109,8 +109,8 @@ def sleep_record(path, access=2.0e-9, bit_delay=None, flips=(), stuck=(), drop=(
         rst_ev += [(RST_LOW, 0), (RST_HIGH, 1)]
     rdy_ev = [(edge(1) + TCO, 1), (edge(19) + TCO, 0), (s_dn1, 1),
               (edge(139) + TCO, 0), (edge(142) + TCO, 1),
-              (edge(159) + TCO, 0), (edge(162) + TCO, 1),
-              (edge(164) + TCO, 0), (edge(166) + TCO, 1)]
+              (edge(145) + TCO, 0), (edge(148) + TCO, 1),
+              (edge(150) + TCO, 0), (edge(152) + TCO, 1)]
     clk_ev = []
     for k in range(1, LAST_EDGE + 1):
         if k not in CLOCK_STOPPED:
@@ -190,7 +190,7 @@ def test_flips_count_on_real_bits_only(tmp_path):
 
 
 def test_reset_errors_apart_from_retention(tmp_path):
-    f = figures(sleep_record(tmp_path / "sleep.txt", flips={(143, 14), (158, 0), (158, 1)}))
+    f = figures(sleep_record(tmp_path / "sleep.txt", flips={(143, 14), (143, 0), (143, 1)}))
     assert f["reset_errors"] == 3 and f["errors"] == 0
 
 
@@ -205,6 +205,15 @@ def test_stored_extremes_take_the_worst_either_way(tmp_path, dips, rises):
     f = figures(sleep_record(tmp_path / "sleep.txt", dips=dips, rises=rises))
     assert f["wake_q1_min_v"] == pytest.approx(VDD - 0.15, abs=1e-3)
     assert f["wake_q0_max_v"] == pytest.approx(0.05, abs=1e-3)
+
+
+def test_stored_extremes_on_the_extracted_names(tmp_path):
+    path = sleep_record(tmp_path / "sleep.txt", dips=(0.20, 0.10), rises=(0.03, 0.07))
+    head, rest = path.read_text().split("\n", 1)
+    path.write_text(head.replace(".q)", "_q)").replace(".qb)", "_qb)") + "\n" + rest)
+    f = figures(path)
+    assert f["wake_q1_min_v"] == pytest.approx(VDD - 0.20, abs=1e-3)
+    assert f["wake_q0_max_v"] == pytest.approx(0.07, abs=1e-3)
 
 
 def test_short_sleep_fails(tmp_path):
@@ -233,8 +242,8 @@ def test_blocked_read_that_changed_q_counts_its_bits(tmp_path):
 
 
 @pytest.mark.parametrize("landed", [
-    {(119, 0), (119, 1), (119, 2), (166, 9)},     # 3 bits at the wake, 1 after the reset
-    {(121, 9), (165, 0), (165, 1), (165, 2)},     # 1 bit at the wake, 3 after the reset
+    {(120, 0), (120, 1), (120, 2), (152, 9)},     # 3 bits at the wake, 1 after the reset
+    {(121, 9), (151, 0), (151, 1), (151, 2)},     # 1 bit at the wake, 3 after the reset
 ])
 def test_blocked_reads_count_every_run_either_way(tmp_path, landed):
     f = figures(sleep_record(tmp_path / "sleep.txt", landed=landed))
@@ -250,7 +259,7 @@ def test_blocked_read_that_changed_q_and_back_counts(tmp_path):
 @pytest.mark.parametrize("word,reset_errors", [(3, 2), (5, 0)])
 def test_blocked_write_that_landed_counts_real_bits_only(tmp_path, word, reset_errors):
     # the complement read back: all 16 Q bits wrong, bits 14 and 15 real;
-    # word 3 is read back at edge 146, inside the reads after the reset
+    # word 3 is read back at edge 144, inside the reads after the reset
     f = figures(sleep_record(tmp_path / "sleep.txt", written={word}))
     assert f["blocked_errors"] == 2
     assert f["reset_errors"] == reset_errors and f["errors"] == 0
@@ -258,9 +267,9 @@ def test_blocked_write_that_landed_counts_real_bits_only(tmp_path, word, reset_e
 
 @pytest.mark.parametrize("flip,counts", [
     ((126, 15), ("errors",)),                        # word 3 read before its blocked write
-    ((146, 15), ("reset_errors", "blocked_errors")),  # word 3 read after it
-    ((148, 14), ("reset_errors",)),                  # word 5 read before its blocked write
-    ((163, 14), ("blocked_errors",)),                # word 5 read after it
+    ((144, 15), ("reset_errors", "blocked_errors")),  # word 3 read after it
+    ((128, 14), ("errors",)),                        # word 5 read before its blocked write
+    ((149, 14), ("blocked_errors",)),                # word 5 read after it
 ])
 def test_blocked_write_takes_the_next_read_of_its_word(tmp_path, flip, counts):
     f = figures(sleep_record(tmp_path / "sleep.txt", flips={flip}))
@@ -269,14 +278,14 @@ def test_blocked_write_takes_the_next_read_of_its_word(tmp_path, flip, counts):
 
 
 def test_blocked_write_without_a_later_read_counts_its_real_bits(tmp_path):
-    f = figures(sleep_record(tmp_path / "sleep.txt", drop={163}))
+    f = figures(sleep_record(tmp_path / "sleep.txt", drop={149}))
     assert f["blocked_errors"] == 2
 
 
 @pytest.mark.parametrize("unforced", [
     set(FORCED),                  # no forced access at all
-    {160, 161, 162},              # no blocked write at a wake edge
-    {165, 166},                   # no blocked read after a reset
+    {146, 147, 148},              # no blocked write at a wake edge
+    {151, 152},                   # no blocked read after a reset
     {121},                        # the read run stops before the wake edge
     {142},                        # the write run stops before the first edge after the reset
 ])

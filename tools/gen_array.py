@@ -5,21 +5,22 @@ Usage: python3 tools/gen_array.py > cells/array.sp   (make array)
 
 The critical row pair 14-15 and column pair 14-15 are real ss_tile instances
 (15 tiles, 60 cells). Every other wordline and bitline carries one lumped load
-standing for its 14 idle cells, in the state that loads it most, plus the
-wire over them. Estimates (first-guess cell pitch 5 um along a wordline by
-7 um along a bitline; wire 0.2 fF/um to ground and 0.05 fF/um to each
-neighbouring wire):
+standing for its 14 idle cells (7 tiles), in the state that loads it most,
+plus the wire over them, scaled from the extraction of the drawn tile
+(TILE_FF):
 
-  WBL, WBLB (col < 14): 14 bitline-side access devices W 0.3 L 0.13, gate low
-      (idle WWL), the cell side at VDD (a stored 1: most leakage onto a low
-      line); 98 um of wire.
+  WBL, WBLB (col < 14): the cells' access path, lumped: bitline-side device
+      W 14 x 0.3 L 0.13 with gate low (idle WWL), over the cell-side pair
+      (gate low, and its sleep device on SB), the cell side at VDD (a stored 1:
+      most leakage onto a low line).
   RBL (col < 14): 14 RWL devices W 0.3 L 0.13, gate low, the inner node at
       VSS (the cell's read device on: stored 1, most leakage off a high RBL,
-      the keeper's worst case); 98 um of wire, coupled to its own WBL and WBLB.
-  WWL (row < 14): 14 cells x 4 access gates W 0.3 L 0.13; 70 um of wire.
-  RWL (row < 14): 14 read gates W 0.3 L 0.13; 70 um of wire, coupled to WWL.
+      the keeper's worst case); coupled to its own WBL and WBLB.
+  WWL (row < 14): 14 cells x 4 access gates W 0.3 L 0.13.
+  RWL (row < 14): 14 read gates W 0.3 L 0.13, coupled to WWL.
   S: 196 idle cells x 2 PMOS sleep gates W 0.15 L 1; SB: 196 x (2 x W 0.15 +
-      2 x W 0.3) NMOS sleep gates L 0.13; 980 um of row wire and a 112 um spine.
+      2 x W 0.3) NMOS sleep gates L 0.13; their wire in 49 tiles and a
+      112 um spine at 0.2 fF/um.
 
 A lumped load is one kit device of the summed width (junction areas by the
 cells' rule: W x 0.34 um on a contacted side). The file is generated: edit
@@ -31,20 +32,38 @@ N = 16
 TILE = 2
 REAL = 7            # tile index of rows 14-15 and of columns 14-15
 IDLE = N - 2        # idle cells on a lumped line
-PITCH_X = 5.0       # um along a wordline
-PITCH_Y = 7.0       # um along a bitline
-C_GND = 0.2         # fF/um
-C_NB = 0.05         # fF/um to each neighbour
+IDLE_TILES = IDLE // TILE
+SPINE = N * 6.27    # um, S and SB down the array's edge
+C_GND = 0.2         # fF/um, spine estimate
+C_NB = 0.05         # fF/um to the neighbouring spine
+
+# wire capacitance of one drawn tile, fF (signoff extract, run T1): a net's
+# whole figure, and the couplings taken out of it
+TILE_FF = {"WBL": 1.37, "RBL": 1.62, "WBLB": 2.43, "WWL": 2.74, "RWL": 2.30,
+           "S": 10.17, "SB": 11.30,
+           "RBL-WBL": 0.20, "RBL-WBLB": 0.22, "WBLB-WBLB": 1.49, "WWL-RWL": 0.53}
 
 
 def dev(name, kind, d, g, s, b, w, l, contacted=(True, True)):
     """A kit device with junction areas by the cells' rule."""
     def j(c):
-        return (w * 0.34, 2 * (w + 0.34)) if c else (w * 0.2, 2 * (w + 0.2))
+        if c is True:
+            return w * 0.34, 2 * (w + 0.34)
+        share = 1.0 if c is False else c
+        return w * 0.2 * share, 2 * (w + 0.2) * share
     ad, pd = j(contacted[0])
     as_, ps = j(contacted[1])
     return (f"X{name} {d} {g} {s} {b} sg13_lv_{kind} w={w:.3f}u l={l:.2f}u "
             f"as={as_:.4f}p ad={ad:.4f}p ps={ps:.3f}u pd={pd:.3f}u")
+
+
+def access_path(name, line, w):
+    """Lumped write access stacks of the idle cells on one write bitline."""
+    ax = f"ax_{name}"
+    third = 1 / 3
+    return [dev(f"l{name}", "nmos", line, "VSS", ax, "VSS", w, 0.13, (True, third)),
+            dev(f"l{name}a", "nmos", "VDD", "VSS", ax, "VSS", w, 0.13, (True, third)),
+            dev(f"l{name}s", "nmos", "VDD", "SB", ax, "VSS", w, 0.13, (True, third))]
 
 
 def cap(name, a, b, c_ff, why):
@@ -67,38 +86,41 @@ def main():
         c0, c1, r0, r1 = 2 * tc, 2 * tc + 1, 2 * tr, 2 * tr + 1
         out.append(f"Xt{tr}_{tc} WBL{c0} RBL{c0} WBLB{c0} WBL{c1} RBL{c1} WBLB{c1} "
                    f"WWL{r0} RWL{r0} WWL{r1} RWL{r1} S SB VDD VSS ss_tile")
-    wire_col = IDLE * PITCH_Y
-    wire_row = IDLE * PITCH_X
+    t = {key: IDLE_TILES * ff for key, ff in TILE_FF.items()}
+    ground = {"WBL": t["WBL"] - t["RBL-WBL"], "RBL": t["RBL"] - t["RBL-WBL"] - t["RBL-WBLB"],
+              "WBLB": t["WBLB"] - t["RBL-WBLB"] - t["WBLB-WBLB"],
+              "WWL": t["WWL"] - t["WWL-RWL"], "RWL": t["RWL"] - t["WWL-RWL"]}
     out.append("")
-    out.append(f"* idle cells of columns 0-13 (rows 0-13): {IDLE} cells, {wire_col:.0f} um of bitline each")
+    out.append(f"* idle cells of columns 0-13 (rows 0-13): {IDLE} cells, {IDLE_TILES} tiles of bitline each")
     for c in range(N - 2):
         w = IDLE * 0.3
-        out.append(dev(f"lwbl{c}", "nmos", f"WBL{c}", "VSS", "VDD", "VSS", w, 0.13))
-        out.append(dev(f"lwblb{c}", "nmos", f"WBLB{c}", "VSS", "VDD", "VSS", w, 0.13))
+        for line in (f"WBL{c}", f"WBLB{c}"):
+            out += access_path(line.lower(), line, w)
         out.append(dev(f"lrbl{c}", "nmos", f"RBL{c}", "VSS", "VSS", "VSS", w, 0.13))
-        for net in (f"WBL{c}", f"RBL{c}", f"WBLB{c}"):
-            out.append(cap(f"w{net.lower()}", net, "VSS", C_GND * wire_col, f"{wire_col:.0f} um to ground"))
-        out.append(cap(f"k{c}a", f"RBL{c}", f"WBL{c}", C_NB * wire_col, "RBL beside its WBL"))
-        out.append(cap(f"k{c}b", f"RBL{c}", f"WBLB{c}", C_NB * wire_col, "RBL beside its WBLB"))
-        if c + 1 < N:
-            out.append(cap(f"k{c}n", f"WBLB{c}", f"WBL{c + 1}", C_NB * wire_col, "WBLB beside the next WBL"))
+        for net in ("WBL", "RBL", "WBLB"):
+            out.append(cap(f"w{net.lower()}{c}", f"{net}{c}", "VSS", ground[net], "to ground"))
+        out.append(cap(f"k{c}a", f"RBL{c}", f"WBL{c}", t["RBL-WBL"], "RBL beside its WBL"))
+        out.append(cap(f"k{c}b", f"RBL{c}", f"WBLB{c}", t["RBL-WBLB"], "RBL beside its WBLB"))
+        # columns mirror in pairs: WBLB0 beside WBLB1, WBL1 beside WBL2
+        side = "WBLB" if c % 2 == 0 else "WBL"
+        out.append(cap(f"k{c}n", f"{side}{c}", f"{side}{c + 1}", t["WBLB-WBLB"], f"{side} beside the next {side}"))
     out.append("")
-    out.append(f"* idle cells of rows 0-13 (columns 0-13): {IDLE} cells, {wire_row:.0f} um of wordline each")
+    out.append(f"* idle cells of rows 0-13 (columns 0-13): {IDLE} cells, {IDLE_TILES} tiles of wordline each")
     for r in range(N - 2):
         out.append(dev(f"lwwl{r}", "nmos", "VSS", f"WWL{r}", "VSS", "VSS", IDLE * 4 * 0.3, 0.13))
         out.append(dev(f"lrwl{r}", "nmos", "VSS", f"RWL{r}", "VSS", "VSS", IDLE * 0.3, 0.13))
-        out.append(cap(f"wwwl{r}", f"WWL{r}", "VSS", C_GND * wire_row, f"{wire_row:.0f} um to ground"))
-        out.append(cap(f"wrwl{r}", f"RWL{r}", "VSS", C_GND * wire_row, f"{wire_row:.0f} um to ground"))
-        out.append(cap(f"kr{r}", f"WWL{r}", f"RWL{r}", C_NB * wire_row, "WWL beside RWL"))
+        out.append(cap(f"wwwl{r}", f"WWL{r}", "VSS", ground["WWL"], "to ground"))
+        out.append(cap(f"wrwl{r}", f"RWL{r}", "VSS", ground["RWL"], "to ground"))
+        out.append(cap(f"kr{r}", f"WWL{r}", f"RWL{r}", t["WWL-RWL"], "WWL beside RWL"))
     idle_cells = N * N - 4 * len(tiles)
-    s_wire = idle_cells * PITCH_X + N * PITCH_Y
+    idle_tiles = idle_cells // (TILE * TILE)
     out.append("")
-    out.append(f"* S and SB of the {idle_cells} idle cells, {s_wire:.0f} um of wire each")
+    out.append(f"* S and SB of the {idle_cells} idle cells: {idle_tiles} tiles and a {SPINE:.0f} um spine each")
     out.append(dev("ls", "pmos", "VDD", "S", "VDD", "VDD", idle_cells * 2 * 0.15, 1.0))
     out.append(dev("lsb", "nmos", "VSS", "SB", "VSS", "VSS", idle_cells * 2 * (0.15 + 0.3), 0.13))
-    out.append(cap("ws", "S", "VSS", C_GND * s_wire, f"{s_wire:.0f} um to ground"))
-    out.append(cap("wsb", "SB", "VSS", C_GND * s_wire, f"{s_wire:.0f} um to ground"))
-    out.append(cap("kss", "S", "SB", C_NB * s_wire, "S beside SB"))
+    for net in ("S", "SB"):
+        out.append(cap(f"w{net.lower()}", net, "VSS", idle_tiles * TILE_FF[net] + C_GND * SPINE, "to ground"))
+    out.append(cap("kss", "S", "SB", C_NB * SPINE, "S beside SB on the spine"))
     out.append(".ends array")
     print("\n".join(out))
 

@@ -19,7 +19,9 @@ WIRES = [("ENB", 112, "up the 16 NOR3s of the decoder, 16 x 7 um"),
          ("REN", 212, "up 16 wordline drivers (112 um), across 16 read senses (80 um), 20 um from ctl"),
          ("PCH_N", 100, "across 16 precharges (80 um), 20 um from ctl"),
          ("PRK", 180, "across 16 precharges and 16 write drivers (2 x 80 um), 20 um from ctl"),
-         ("CKI", 100, "across 16 write drivers (80 um), 20 um from ctl")]
+         ("CKI", 100, "across 16 write drivers (80 um), 20 um from ctl"),
+         ("CKIB", 100, "across 16 write drivers (80 um), 20 um from ctl"),
+         ("WENB", 100, "across 16 write drivers (80 um), 20 um from ctl")]
 C_GND = 0.2   # fF/um
 
 
@@ -35,18 +37,18 @@ def main():
          ".include ctl.sp", ".include row_dec.sp", ".include wl_driver.sp", ".include array.sp",
          ".include precharge.sp", ".include write_driver.sp", ".include read_sense.sp",
          ".include sleep_buffer.sp", ""]
-    L.append(f".subckt sram16x16 CLK CE WE {seq('A', 4)} {seq('D')} {seq('Q')} ACC_EN PARK S_REQ VDD VSS")
+    L.append(f".subckt sram16x16 CLK CE WE {seq('A', 4)} {seq('D')} {seq('Q')} ACC_EN PARK S_REQ VDD VDDARRAY VSS")
     L.append("* control: input latches (closing at CLK's rise), enables, precharge, buffered clock and park")
-    L.append("Xctl CLK CE WE A0 A1 A2 A3 ACC_EN PARK AL0 AL1 AL2 AL3 ENB WEN REN PCH_N CKI PRK VDD VSS ctl")
+    L.append("Xctl CLK CE WE A0 A1 A2 A3 ACC_EN PARK AL0 AL1 AL2 AL3 ENB WEN WENB REN PCH_N CKI CKIB PRK VDD VSS ctl")
     L.append("* row decoder and one wordline driver pair per row")
     L.append(f"Xdec AL0 AL1 AL2 AL3 ENB {seq('ROW')} VDD VSS row_dec")
     L += [f"Xwl{r} ROW{r} WEN REN WWL{r} RWL{r} VDD VSS wl_driver" for r in range(N)]
-    L.append("* the array: rows 14-15 and columns 14-15 real, the rest lumped")
-    L.append(f"Xarr {seq('WBL')} {seq('RBL')} {seq('WBLB')} {seq('WWL')} {seq('RWL')} S SB VDD VSS array")
+    L.append("* the array on its own supply pin: rows 14-15 and columns 14-15 real, the rest lumped")
+    L.append(f"Xarr {seq('WBL')} {seq('RBL')} {seq('WBLB')} {seq('WWL')} {seq('RWL')} S SB VDDARRAY VSS array")
     L.append("* column periphery: precharge and park, write driver, read sense")
     for c in range(N):
         L.append(f"Xpc{c} PCH_N PRK RBL{c} VDD VSS precharge")
-        L.append(f"Xwd{c} D{c} CKI WEN PRK WBL{c} WBLB{c} VDD VSS write_driver")
+        L.append(f"Xwd{c} D{c} CKI CKIB WEN WENB PRK WBL{c} WBLB{c} VDD VSS write_driver")
         L.append(f"Xrs{c} RBL{c} REN Q{c} VDD VSS read_sense")
     L.append("* S and SB for every sleep device of the array")
     L.append("Xsb S_REQ S SB VDD VSS sleep_buffer")

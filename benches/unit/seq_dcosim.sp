@@ -62,7 +62,8 @@ foreach sig s_req park acc_en ready
   let nch = mean(abs(dd))*length(dd)
   let nexp = length(e)
   echo "$sig: $&nch crossings, $&nexp expected"
-  if nch ne nexp
+  * the count is a float sum: an exact compare fails on 1e-15
+  if abs(nch - nexp) gt 0.5
     let seq_errors = seq_errors + 1
   end
   let j = 1

@@ -31,8 +31,8 @@ VPARK park0 0 0
 RPARK park0 PARK 200
 VQ15 q15 0 PWL(0 0 11n 0 11.1n {vdd} 21n {vdd} 21.1n 0 31n 0 31.1n {vdd})
 
-XCTL CLK CE WE A0 A1 A2 A3 ACC_EN PARK AL0 AL1 AL2 AL3 ENB WEN REN PCH_N CKI PRK vdd 0 ctl
-* ctl output wires: AL 30 um, ENB 112 um, WEN and REN 192 um, PCH_N, CKI, PRK 80 um
+XCTL CLK CE WE A0 A1 A2 A3 ACC_EN PARK AL0 AL1 AL2 AL3 ENB WEN WENB REN PCH_N CKI CKIB PRK vdd 0 ctl
+* ctl output wires: AL 30 um, ENB 112 um, WEN and REN 192 um, PCH_N, CKI, CKIB, WENB, PRK 80 um
 XCAL0 AL0 0 cparasitic c=9f
 XCAL1 AL1 0 cparasitic c=9f
 XCAL2 AL2 0 cparasitic c=9f
@@ -42,6 +42,8 @@ XCWEN WEN 0 cparasitic c=58f
 XCREN REN 0 cparasitic c=58f
 XCPCH PCH_N 0 cparasitic c=24f
 XCCKI CKI 0 cparasitic c=24f
+XCCKIB CKIB 0 cparasitic c=24f
+XCWENB WENB 0 cparasitic c=24f
 XCPRK PRK 0 cparasitic c=24f
 * estimates: 15 more precharge PMOS gates (W 0.6) on PCH_N
 XLPCH vdd PCH_N vdd vdd sg13_lv_pmos w=9u l=0.13u as=3.06p ad=3.06p ps=18.68u pd=18.68u
@@ -49,13 +51,17 @@ XLPCH vdd PCH_N vdd vdd sg13_lv_pmos w=9u l=0.13u as=3.06p ad=3.06p ps=18.68u pd
 * NMOS and 0.45 um PMOS of gate each)
 XLRENN 0 REN 0 0 sg13_lv_nmos w=6.75u l=0.13u as=2.3p ad=2.3p ps=14.18u pd=14.18u
 XLRENP vdd REN vdd vdd sg13_lv_pmos w=6.75u l=0.13u as=2.3p ad=2.3p ps=14.18u pd=14.18u
-* 16 write drivers on WEN (L2 enables and the WENB inverter: 0.75 um NMOS and
-* 0.75 um PMOS of gate each)
-XLWENN 0 WEN 0 0 sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-XLWENP vdd WEN vdd vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-* 16 write drivers' clock inverters (W 0.15/0.3) on CKI
+* 16 write drivers' latch enables: WEN 0.45 um NMOS and 0.15 um PMOS of
+* gate each, WENB 0.9 um PMOS and 0.15 um NMOS, CKI 0.3 um PMOS and 0.15 um
+* NMOS, CKIB 0.15 um NMOS and 0.15 um PMOS
+XLWENN 0 WEN 0 0 sg13_lv_nmos w=7.2u l=0.13u as=2.448p ad=2.448p ps=15.08u pd=15.08u
+XLWENP vdd WEN vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XLWENBN 0 WENB 0 0 sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XLWENBP vdd WENB vdd vdd sg13_lv_pmos w=14.4u l=0.13u as=4.896p ad=4.896p ps=29.48u pd=29.48u
 XLCKIN 0 CKI 0 0 sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XLCKIP vdd CKI vdd vdd sg13_lv_pmos w=4.8u l=0.13u as=1.632p ad=1.632p ps=10.28u pd=10.28u
+XLCKIBN 0 CKIB 0 0 sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XLCKIBP vdd CKIB vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 * PRK: 15 more park NMOS (W 0.15) and 16 write drivers' NOR2 pairs (NMOS 0.3,
 * PMOS 1.0, twice each)
 XLPRKN 0 PRK 0 0 sg13_lv_nmos w=11.85u l=0.13u as=4.03p ad=4.03p ps=24.38u pd=24.38u
