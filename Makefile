@@ -6,9 +6,9 @@ SHELL := /bin/bash
 PY ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all rtl gen regen test pytest signoff leak-sweep march clean
+.PHONY: all rtl gen regen test pytest signoff leak-sweep march gds tile-png rules clean
 
-all: rtl gen
+all: rtl gen gds
 
 # --- the sleep sequencer, compiled for ngspice's d_cosim (Icarus) ---------
 rtl:
@@ -68,6 +68,57 @@ march: all
 # cell's stacks, each run through the leak bench's deck.
 leak-sweep:
 	$(PY) tools/leak_sweep.py
+
+# --- the drawn tile: its GDS, its plot and the project's own rule measure ---
+gds:
+	@mkdir -p build/gds
+	$(PY) layout/ss_tile.py build/gds/ss_tile.gds
+
+tile-png: gds
+	$(PY) layout/plot_tile.py build/gds/ss_tile.gds doc/ss_tile.png
+
+rules: gds
+	$(PY) layout/rules.py build/gds/ss_tile.gds
+
+# The macro's sleep current for the datasheet (no row): the standby bench and
+# the leak bench at ff, 1.32 V, 85 C and tt, 1.2 V, 27 and 37 C, then the
+# array's current held to its make-up (doc/standby.rst). The leak runs exit 1
+# on leak_ratio, which is missed; a run that gave no figures fails the make-up.
+STANDBY := build/standby
+.PHONY: standby inv1-gate
+standby: all
+	signoff sim standby/standby.toml standby --corner ff,tt,tt37 -j 2 --out $(STANDBY)/sim
+	signoff sim signoff/sram16x16.toml leak --corner ff --out $(STANDBY)/leak_ff || true
+	signoff sim signoff/sram16x16.toml leak --corner tt --at temp=27,37 --out $(STANDBY)/leak_tt || true
+	@for c in ff:leak_ff/spec/leak/ff tt:leak_tt/spec/leak/tt_temp_27.0 \
+	  tt37:leak_tt/spec/leak/tt_temp_37.0; do echo "== $${c%%:*}"; \
+	  $(PY) -m measure.standby makeup $(STANDBY)/sim/spec/standby/$${c%%:*}/post.log \
+	    $(STANDBY)/$${c#*:}/post.log || exit 1; done
+
+# DR-4: the kit's inv_1 leakage, gate current included, against its fast Liberty files
+inv1-gate:
+	$(PY) tools/inv1_gate.py
+
+# --- the read window and the crossings (doc/read_margin.rst, doc/crossings.rst)
+# rwl-delay: ROW15 of the read-path bench later step by step at ss, no
+# mismatch, until the read fails (DR-8). crossings: each block's shortest
+# bench and the macro's read once at each crossing of crossings/sram16x16.toml,
+# two simulations at a time; a missed row does not stop the rest.
+.PHONY: rwl-delay crossings
+CROSSINGS := $(shell awk -F'"' '/^name = / && c {printf "%s%s", s, $$2; s=","} /^\[\[corner\]\]/ {c=1; next} {c=0}' crossings/sram16x16.toml 2>/dev/null)
+CROSSING_BENCHES := leak snm tile read_path unit_read_path unit_sleepbuf seq_dcosim read
+
+rwl-delay:
+	$(PY) tools/rwl_delay.py
+
+crossings: rtl
+	@mkdir -p build/crossings
+	@for b in $(CROSSING_BENCHES); do \
+	  echo "== $$b"; \
+	  signoff sim -j 2 crossings/sram16x16.toml $$b --corner $(CROSSINGS) --samples 0 \
+	    > build/crossings/$$b.log 2>&1; \
+	  tail -n 40 build/crossings/$$b.log; \
+	done
 
 clean:
 	rm -rf build

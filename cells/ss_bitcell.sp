@@ -20,8 +20,4 @@ XR1 RBL RWL rn VSS sg13_lv_nmos w=0.3u l=0.13u as=0.03p ps=0.5u ad=0.102p pd=1.2
 * device gated by q: W 0.15, least gate current on a storage node (DR-4)
 XR2 rn q VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ps=0.98u ad=0.015p pd=0.35u
 
-* storage-node wire, about 1 um of Metal1 each: 0.2 fF/um to ground
-XCq q VSS cparasitic c=0.2f
-XCqb qb VSS cparasitic c=0.2f
-
 .ends ss_bitcell
