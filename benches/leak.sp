@@ -75,9 +75,42 @@ Vblb_rf0 blb_rf0_d 0 0
 Rblb_rf0 blb_rf0_d blb_rf0 200
 Xrf0 bl_rf0 blb_rf0 wl_rf0 vdd_rf0 vss_rf0 ref_6t
 
+* ---- ss_tile, checkerboard ---------------------------------------------------
+* signoff simulates the tile's extraction here; its per-bit figure is a
+* quarter of what VDD and S deliver, two cells holding 1 and two holding 0
+Vdd_tile vdd_tile 0 {vdd}
+Vss_tile vss_tile 0 0
+Vs_tile s_tile_d 0 {vdd}
+Rs_tile s_tile_d s_tile 200
+Vsb_tile sb_tile_d 0 0
+Rsb_tile sb_tile_d sb_tile 200
+Vwwl0_tile wwl0_tile_d 0 0
+Rwwl0_tile wwl0_tile_d wwl0_tile 200
+Vrwl0_tile rwl0_tile_d 0 0
+Rrwl0_tile rwl0_tile_d rwl0_tile 200
+Vwwl1_tile wwl1_tile_d 0 0
+Rwwl1_tile wwl1_tile_d wwl1_tile 200
+Vrwl1_tile rwl1_tile_d 0 0
+Rrwl1_tile rwl1_tile_d rwl1_tile 200
+Vwbl0_tile wbl0_tile_d 0 0
+Rwbl0_tile wbl0_tile_d wbl0_tile 200
+Vrbl0_tile rbl0_tile_d 0 0
+Rrbl0_tile rbl0_tile_d rbl0_tile 200
+Vwblb0_tile wblb0_tile_d 0 0
+Rwblb0_tile wblb0_tile_d wblb0_tile 200
+Vwbl1_tile wbl1_tile_d 0 0
+Rwbl1_tile wbl1_tile_d wbl1_tile 200
+Vrbl1_tile rbl1_tile_d 0 0
+Rrbl1_tile rbl1_tile_d rbl1_tile 200
+Vwblb1_tile wblb1_tile_d 0 0
+Rwblb1_tile wblb1_tile_d wblb1_tile 200
+Xtile wbl0_tile rbl0_tile wblb0_tile wbl1_tile rbl1_tile wblb1_tile wwl0_tile rwl0_tile wwl1_tile rwl1_tile s_tile sb_tile vdd_tile vss_tile ss_tile
+
 * stored states
 .ic v(xss1.q)={vdd} v(xss1.qb)=0 v(xss0.q)=0 v(xss0.qb)={vdd}
 .ic v(xrf1.q)={vdd} v(xrf1.qb)=0 v(xrf0.q)=0 v(xrf0.qb)={vdd}
+.ic v(xtile.xc00.q)={vdd} v(xtile.xc00.qb)=0 v(xtile.xc01.q)=0 v(xtile.xc01.qb)={vdd}
+.ic v(xtile.xc10.q)=0 v(xtile.xc10.qb)={vdd} v(xtile.xc11.q)={vdd} v(xtile.xc11.qb)=0
 
 .tran 1n 200n
 
@@ -115,6 +148,10 @@ foreach c rf1 rf0
     end
   end
 end
+foreach l dd ss s sb wwl0 rwl0 wwl1 rwl1 wbl0 rbl0 wblb0 wbl1 rbl1 wblb1
+  save i(v{$l}_tile)
+end
+save v(xtile.xc00.q) v(xtile.xc01.q) v(xtile.xc10.q) v(xtile.xc11.q)
 run
 set wr_singlescale
 set wr_vecnames

@@ -182,3 +182,42 @@ What would close it lies outside the specification and was not tried: a
 thick-oxide NMOS in the stacks (7.5 pA off), a sleep gate driven below VSS
 (a second rail), or a third device in each stack (a larger cell than 20T).
 The best figure, 0.284, stays printed as unmet.
+
+The kit's inverter against its Liberty
+--------------------------------------
+
+Gate current sets the sleepy cell's floor, so the models' gate current was
+checked against the kit's own characterisation (DR-4). ``make inv1-gate``
+(``tools/inv1_gate.py`` with ``benches/unit/inv1_gate.sp``) takes the kit's
+transistor netlist of ``sg13g2_inv_1`` and solves its DC operating point,
+input low and input high (through 200 ohm), under the models of the ff
+corner at the voltage and temperature of each Liberty file of the kit whose
+name says fast. Model leakage is the power delivered by VDD and by the
+input, which supplies the gate current when it is high. Without gate
+current, the gate current that leaves into the low input is taken off VDD's
+current, since VDD alone supplies it. The check fails if the model's leakage
+is not within 10 % of the Liberty's ``leakage_power`` for the same input
+state.
+
+Run **IG1**, ``make inv1-gate``, kit models (no project netlist), currents
+in pA:
+
+==========================  =====  =====  ==========  =======  =======  =====
+Liberty file, input         VDD    gate   VDD w/o     model    Liberty  ratio
+                                          gate
+==========================  =====  =====  ==========  =======  =======  =====
+fast, 1.32 V, -40 C, A = 0  57.24  53.55  3.69        57.24    59.88    0.956
+fast, 1.32 V, -40 C, A = 1  22.01  94.93  22.01       116.94   119.64   0.977
+fast, 1.65 V, -40 C, A = 0  123.1  115.7  7.39        123.1    126.4    0.974
+fast, 1.65 V, -40 C, A = 1  38.50  400.4  38.50       438.9    442.2    0.992
+==========================  =====  =====  ==========  =======  =======  =====
+
+The kit's Liberty counts gate current, input pin included: with it the
+model comes within 5 % of the Liberty in every state, and without it the
+figure falls by a factor of 5 to 16 at 1.32 V. At -40 C gate tunnelling is
+most of an inverter's leakage (94 % with the input low at 1.32 V). The
+gate currents that PSP reports (``ige``, the quantity the leak bench reads
+device by device) sum to the input's current within 1 %, which the script
+checks.
+Each run took about 0.1 s of CPU. The kit gives no fast Liberty file at
+85 C, so the check stays at -40 C.

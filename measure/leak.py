@@ -13,6 +13,12 @@ lines (SB, wordlines, bitlines) and into VSS are printed beside it and never
 added again (DR-5). The per-bit figure of a cell is the mean over both stored
 states, and ratio = ss_bitcell / ref_6t.
 
+The record also holds one ss_tile (copy tag tile), which signoff simulates as
+its extraction, its four cells in a checkerboard: tile_bit_pa is a quarter of
+what its VDD and S deliver, printed beside ss_bit_pa, with the tile's held-low
+lines and VSS apart as for the other copies. Its storage nodes are read under
+the schematic's name (xtile.xc00.q) or the extraction's (xtile.xc00_q).
+
 ngspice's branch current i(V) flows into the source's + terminal, so a source
 delivers -i(V) and a held-low line takes +i(V). PSP reports the terminal
 currents of a PMOS with the sign of its type flipped: the current into a
@@ -44,6 +50,13 @@ SUPPLIES = {"ss": ("dd", "s"), "ref": ("dd",)}
 HELD_LOW = {"ss": ("sb", "wwl", "rwl", "wbl", "wblb", "rbl"), "ref": ("wl", "bl", "blb")}
 RAIL = "ss"  # the VSS source of each copy
 SHOW = {"dd": "vdd", "ss": "vss"}  # names of the rails in the figures
+
+# the drawn tile: lines of its own, and the state each cell holds
+TILE = "tile"
+SUPPLIES[TILE] = ("dd", "s")
+HELD_LOW[TILE] = ("sb", "wwl0", "rwl0", "wwl1", "rwl1",
+                  "wbl0", "rbl0", "wblb0", "wbl1", "rbl1", "wblb1")
+TILE_STATES = {"xc00": 1, "xc01": 0, "xc10": 0, "xc11": 1}
 
 # devices (instance path inside the cell) and their type
 DEVICES = {
@@ -132,6 +145,14 @@ def device_current(cols, copy, dev, kind, term):
     return sign * window_mean(cols["time"], column(cols, name))
 
 
+def tile_node(cols, cell):
+    """Storage node q of one cell of the tile, by either name."""
+    for name in (f"x{TILE}.{cell}.q", f"x{TILE}.{cell}_q"):
+        if name in cols:
+            return cols[name]
+    raise LeakError(f"no column x{TILE}.{cell}.q")
+
+
 def check_states(cols):
     """The stored states must have held to the end of the record."""
     vdd = column(cols, "vdd_ss1")[-1]
@@ -142,11 +163,15 @@ def check_states(cols):
         want_high = copy.endswith("1")
         if (q > 0.5 * vdd) != want_high:
             raise LeakError(f"copy {copy}: stored state lost (q = {q:.3g} V)")
+    for cell, state in TILE_STATES.items():
+        q = tile_node(cols, cell)[-1]
+        if (q > 0.5 * vdd) != bool(state):
+            raise LeakError(f"tile cell {cell}: stored state lost (q = {q:.3g} V)")
 
 
 def copy_currents(cols, copy):
     """Delivered current, held-low lines and VSS of one copy, in A."""
-    cell, _ = COPIES[copy]
+    cell = TILE if copy == TILE else COPIES[copy][0]
     out = {}
     for line in SUPPLIES[cell]:
         out["delivered_" + SHOW.get(line, line)] = -source(cols, line, copy)
@@ -194,7 +219,8 @@ def figures(cols, stacks=None):
     pa = 1e12
     out = []
     per_copy = {copy: copy_currents(cols, copy) for copy in COPIES}
-    for copy, cur in per_copy.items():
+    tile = copy_currents(cols, TILE)
+    for copy, cur in list(per_copy.items()) + [(TILE, tile)]:
         if cur["total"] <= 0:
             raise LeakError(f"copy {copy}: delivered current not positive")
     bit = {}
@@ -203,6 +229,7 @@ def figures(cols, stacks=None):
         bit[cell] = sum(per_copy[c]["total"] for c in states) / len(states)
     out.append(("ratio", bit["ss"] / bit["ref"]))
     out.append(("ss_bit_pa", bit["ss"] * pa))
+    out.append(("tile_bit_pa", tile["total"] / len(TILE_STATES) * pa))
     out.append(("ref_bit_pa", bit["ref"] * pa))
     for copy, cur in per_copy.items():
         state = COPIES[copy][1]
@@ -220,6 +247,10 @@ def figures(cols, stacks=None):
         for dev, val in gates.items():
             out.append((f"{state}_{dev.replace('.', '_')}_ig_pa", val * pa))
         out.append((f"{state}_gate_sum_pa", sum(abs(v) for v in gates.values()) * pa))
+    out.append((f"{TILE}_pa", tile["total"] * pa))
+    for key, val in tile.items():
+        if key != "total":
+            out.append((f"{TILE}_{key}_pa", val * pa))
     return out
 
 

@@ -134,6 +134,7 @@ def header(pdk_root):
         f".param vdd={c['vdd']}",
         ".include ss_bitcell.sp",
         ".include ref_6t.sp",
+        ".include ss_tile.sp",
         "",
     ])
 
@@ -154,7 +155,7 @@ def run_variant(name, spec, pdk_root, env):
         shutil.copy(ROOT / "cells" / "ss_half.sp", folder / "ss_half.sp")
     else:
         (folder / "ss_half.sp").write_text(ss_half(**spec))
-    for cell in ("ss_bitcell.sp", "ref_6t.sp"):
+    for cell in ("ss_bitcell.sp", "ref_6t.sp", "ss_tile.sp"):
         shutil.copy(ROOT / "cells" / cell, folder / cell)
     init = (Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit").read_text()
     (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")

@@ -1,0 +1,90 @@
+standby: sleep current of the macro, periphery on VDD and array on VDDARRAY
+.include $ROOT/benches/inc/sram_macro.sp
+.include $ROOT/benches/inc/qload.sp
+
+* supplies of their own, power-up ramp over 2 ns as in the read bench
+VDD vdd 0 PWL(0 0 2n {vdd})
+VDDA vdda 0 PWL(0 0 2n {vdd})
+VDDL vddl 0 PWL(0 0 2n {vdd})
+
+* clock: edges 1 to 5 at k x 10 ns, then held low to the end
+VCLK clk_s 0 PWL(0 0 9.95n 0 10.05n {vdd} 14.95n {vdd} 15.05n 0
++ 19.95n 0 20.05n {vdd} 24.95n {vdd} 25.05n 0
++ 29.95n 0 30.05n {vdd} 34.95n {vdd} 35.05n 0
++ 39.95n 0 40.05n {vdd} 44.95n {vdd} 45.05n 0
++ 49.95n 0 50.05n {vdd} 54.95n {vdd} 55.05n 0)
+RCLK clk_s clk 200
+VRST rst_s 0 PWL(0 0 3.95n 0 4.05n {vdd})
+RRST rst_s rst_n 200
+* sleep request: seen at edge 3 (parked), S_REQ high from edge 4
+VSLP slp_s 0 PWL(0 0 28.9n 0 29n {vdd})
+RSLP slp_s sleep_req 200
+
+* no access: CE, WE, A and D held low
+VIN in_s 0 0
+RCE in_s ce 200
+RWE in_s we 200
+RA0 in_s a0 200
+RA1 in_s a1 200
+RA2 in_s a2 200
+RA3 in_s a3 200
+RD0 in_s d0 200
+RD1 in_s d1 200
+RD2 in_s d2 200
+RD3 in_s d3 200
+RD4 in_s d4 200
+RD5 in_s d5 200
+RD6 in_s d6 200
+RD7 in_s d7 200
+RD8 in_s d8 200
+RD9 in_s d9 200
+RD10 in_s d10 200
+RD11 in_s d11 200
+RD12 in_s d12 200
+RD13 in_s d13 200
+RD14 in_s d14 200
+RD15 in_s d15 200
+
+Xm clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 sleep_req rst_n ready vdd vdda 0 sram_macro
+Xl0 q0 vddl 0 qload
+Xl1 q1 vddl 0 qload
+Xl2 q2 vddl 0 qload
+Xl3 q3 vddl 0 qload
+Xl4 q4 vddl 0 qload
+Xl5 q5 vddl 0 qload
+Xl6 q6 vddl 0 qload
+Xl7 q7 vddl 0 qload
+Xl8 q8 vddl 0 qload
+Xl9 q9 vddl 0 qload
+Xl10 q10 vddl 0 qload
+Xl11 q11 vddl 0 qload
+Xl12 q12 vddl 0 qload
+Xl13 q13 vddl 0 qload
+Xl14 q14 vddl 0 qload
+Xl15 q15 vddl 0 qload
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(vdda) v(clk) v(ready) v(xm.park) v(xm.s_req) v(xm.xtop.s) v(xm.xtop.sb) i(vdd) i(vdda)
+
+* lumped write-bitline loads: current into the VDDARRAY end of each stack
+foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13
+  foreach line wbl wblb
+    foreach dev a s
+      save @n.xm.xtop.xarr.xl{$line}{$col}{$dev}.nsg13_lv_nmos[ide]
+    end
+  end
+end
+
+* reltol 1e-3 gives the same currents as 1e-4 with abstol 1e-14 (doc/standby.rst).
+* 400 us of sleep: the inner nodes of the off stacks discharge through
+* leakage alone, and at tt, 27 C the lumped loads settle only after about
+* 150 us. The 1 us step bound matters once the clock has stopped
+option reltol=1e-3 klu method=trap
+tran 100p 400060n 0 1u
+rusage
+wrdata standby.txt all
+.endc
+.end
