@@ -6,9 +6,13 @@ SHELL := /bin/bash
 PY ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all rtl gen regen test pytest signoff leak-sweep march gds tile-png rules clean
+.PHONY: all deps rtl gen regen test pytest signoff leak-sweep march gds tile-png rules clean
 
 all: rtl gen gds
+
+# Python packages that the measures, the layout scripts and the tests import
+deps:
+	$(PY) -m pip install -q --disable-pip-version-check numpy scipy matplotlib pytest klayout
 
 # --- the sleep sequencer, compiled for ngspice's d_cosim (Icarus) ---------
 rtl:
@@ -52,13 +56,13 @@ signoff:
 	@for c in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
-test: all pytest signoff
+test: deps all pytest signoff
 
 # --- the main job: the march at the typical corner, both supply ends -------
 # Runs the march bench on the transistors through signoff (tt, 0.9 V and
 # 1.32 V, 27 C) and plots what each read gave back.
 MARCH_RUNS := build/signoff/sram16x16.sim.march/spec/march
-march: all
+march: deps all
 	signoff sim signoff/sram16x16.toml march --corner tt --at vdd=0.9,1.32
 	$(PY) tools/plot_march.py $(MARCH_RUNS)/tt_vdd_0.9/march.txt \
 	  $(MARCH_RUNS)/tt_vdd_1.32/march.txt build/march_tt.png

@@ -62,10 +62,8 @@ def measure(rec, cycles=None):
 
 
 def main():
-    try:
-        out = measure(wave.read(wave.run_dir() / "read.txt"))
-    except wave.WaveError as e:
-        print(f"read measure failed: {e}", file=sys.stderr)
+    out = wave.post("read", "read.txt", measure)
+    if out is None:
         return 1
     wave.figure("errors", out["errors"], "{:d}")
     if "access_ns" in out:

@@ -34,10 +34,8 @@ def measure(rec):
 
 
 def main():
-    try:
-        out = measure(wave.read(wave.run_dir() / "read_path.txt"))
-    except wave.WaveError as e:
-        print(f"read_path measure failed: {e}", file=sys.stderr)
+    out = wave.post("read_path", "read_path.txt", measure)
+    if out is None:
         return 1
     if "access_ns" not in out:
         print(f"read_path: Q was {out['q_before']} at the edge and {out['q_after']} at the end; "

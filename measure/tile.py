@@ -42,10 +42,8 @@ def measure(rec):
 
 
 def main():
-    try:
-        out = measure(wave.read(wave.run_dir() / "tile.txt"))
-    except wave.WaveError as e:
-        print(f"tile measure failed: {e}", file=sys.stderr)
+    out = wave.post("tile", "tile.txt", measure)
+    if out is None:
         return 1
     wave.figure("errors", out["errors"], "{:d}")
     wave.figure("awake_errors", out["awake_errors"], "{:d}")

@@ -7,6 +7,7 @@ point. Anything else is refused with WaveError, never read as zero.
 """
 import math
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -133,3 +134,13 @@ def run_dir():
 def figure(name, value, fmt="{:.6g}"):
     """Print one figure as signoff reads it."""
     print(f"{name} = {fmt.format(value)}")
+
+
+def post(name, record, measure):
+    """A bench's measure on its record in the run folder, or None after
+    printing why it failed."""
+    try:
+        return measure(read(run_dir() / record))
+    except WaveError as e:
+        print(f"{name} measure failed: {e}", file=sys.stderr)
+        return None
