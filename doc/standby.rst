@@ -19,37 +19,41 @@ make-up.
 Results
 -------
 
-Run **SB1**: ``make standby`` on the working tree based on commit 0b6f0e2,
-with the array on its own supply pin and the stacked lumped loads. Every
-figure is from the schematic (no extracted tile), with no mismatch.
+Run **SB3**: ``make standby`` on the tree of commit 22d6bc4 (the array's real
+tiles are the drawn tile's extraction, the periphery its schematic), with the
+make-up held to the extracted tile's per-bit figure, which the leak bench
+prints beside the schematic cell's. No mismatch.
 
 =============================  ==============  ==============  ==============
-figure (SB1)                   ff, 1.32 V,     tt, 1.2 V,      tt, 1.2 V,
+figure (SB3)                   ff, 1.32 V,     tt, 1.2 V,      tt, 1.2 V,
                                85 C            27 C            37 C
 =============================  ==============  ==============  ==============
-periphery (VDD)                880.5 nA        13.69 nA        19.39 nA
-array (VDDARRAY)               103.9 nA        2.298 nA        3.205 nA
+periphery (VDD)                914.9 nA        14.05 nA        19.93 nA
+array (VDDARRAY)               103.3 nA        2.231 nA        3.132 nA
 lumped loads, 28 stacks        73.98 nA        1.318 nA        2.046 nA
-per bit, leak bench            504.1 pA        16.96 pA        20.01 pA
-array, expected                104.2 nA        2.336 nA        3.246 nA
-array against expected         -0.33 %         -1.63 %         -1.27 %
-macro, periphery + 256 bits    1009.5 nA       18.03 nA        24.51 nA
+per bit, extracted tile        493.9 pA        15.75 pA        18.69 pA
+per bit, schematic cell        504.1 pA        16.96 pA        20.01 pA
+array, expected                103.6 nA        2.263 nA        3.168 nA
+array against expected         -0.29 %         -1.44 %         -1.11 %
+macro, periphery + 256 bits    1041.4 nA       18.08 nA        24.72 nA
 =============================  ==============  ==============  ==============
 
 The periphery carries most of the macro's sleep current at every corner
-(87 % at ff, 76 % at tt, 27 C), so the sleepy-stack cell's saving is small
-beside it.
+(88 % at ff, 78 % at tt, 27 C), so the sleepy-stack cell's saving is small
+beside it. An earlier run, SB1, on the schematic tile and an earlier tree, gave
+880.5 nA of periphery current at ff and 13.69 nA at tt, 27 C; the cause of
+the 4 % difference from SB3 was not traced.
 
-CPU time of SB1, ngspice's analysis time, one thread a run: standby bench
-44.2 s (ff), 48.5 s (tt, 27 C), 47.8 s (tt, 37 C); the leak bench runs take
-about a second each.
+CPU time of SB3, ngspice's own time, one thread a run: standby bench 49.2 s
+(ff), 52.3 s (tt, 27 C), 54.1 s (tt, 37 C); the leak bench runs take a few
+seconds each.
 
 Make-up of the array current
 ----------------------------
 
 The array's current is expected to be 60 times the leak bench's per-bit
-figure of the same corner (the real cells of rows 14 and 15 and columns 14
-and 15) plus the current of the 28 lumped write-bitline loads. Each lumped
+figure of the same corner, taken on the extracted tile (the real cells of
+rows 14 and 15 and columns 14 and 15) plus the current of the 28 lumped write-bitline loads. Each lumped
 load is the stacked access path of 14 idle cells with its sleep device, W
 4.2 um, from VDDARRAY to its parked bitline. Its current is taken from the
 standby run itself: the bench saves the drain current (PSP's ``ide``) of the
@@ -63,7 +67,7 @@ cell holding 1 draws 2 % more than one holding 0 at ff (the read port's gate
 current), so their share can differ from the per-bit mean by 1 %. The leak
 bench also counts the S gate edge current of each cell (0.7 pA at ff), which
 the macro draws from VDD. Both together stay under 2 % of the array figure,
-and SB1 came within 1.7 %. A block on the wrong pin moves 45 to 59 nA at ff
+and SB3 came within 1.5 %. A block on the wrong pin moves 45 to 59 nA at ff
 (the precharges on VDDARRAY, or the lumped loads on VDD), about half the
 array figure, far outside 5 %. ``tests/test_standby.py`` holds both
 directions. Run **SB2**, the standby bench at ff on a scratch copy of the
@@ -92,5 +96,4 @@ A 40 us sleep with a 1 us bound gave the same figures again at ff.
 Not run
 -------
 
-The standby bench at ss, sf and fs, at 0.9 V, on the extracted tile, and
-with mismatch.
+The standby bench at ss, sf and fs, at 0.9 V, and with mismatch.

@@ -143,7 +143,8 @@ def makeup(standby, leak, standby_path="standby", leak_path="leak"):
     periphery = need(standby, "periphery_sleep_na", standby_path)
     array = need(standby, "array_sleep_na", standby_path)
     lumped = need(standby, "lumped_na", standby_path)
-    bit_pa = need(leak, "ss_bit_pa", leak_path)
+    # the array's real cells are the drawn tile's extraction
+    bit_pa = need(leak, "tile_bit_pa", leak_path)
     if bit_pa <= 0 or lumped <= 0 or array <= 0:
         raise wave.WaveError("a sleep current that is not positive")
     expected = REAL_CELLS * bit_pa * 1e-3 + lumped

@@ -123,7 +123,7 @@ def standby_figs(periphery=880.48, array=103.88, lumped=73.98):
 
 
 def test_makeup_known_answer():
-    out = standby.makeup(standby_figs(), {"ss_bit_pa": 504.09})
+    out = standby.makeup(standby_figs(), {"tile_bit_pa": 504.09})
     assert out["array_expected_na"] == pytest.approx(60 * 0.50409 + 73.98, rel=1e-9)
     assert out["array_error_pct"] == pytest.approx((103.88 / 104.2254 - 1) * 100, abs=1e-3)
     assert out["macro_sleep_na"] == pytest.approx(880.48 + 256 * 0.50409, rel=1e-9)
@@ -135,7 +135,7 @@ def test_makeup_known_answer():
 @pytest.mark.parametrize("moved", [45.0, 59.0, -45.0, -59.0])
 def test_block_on_the_wrong_pin_fails(moved):
     figs = standby_figs(periphery=880.48 - moved, array=103.88 + moved)
-    assert not standby.makeup(figs, {"ss_bit_pa": 504.09})["within"]
+    assert not standby.makeup(figs, {"tile_bit_pa": 504.09})["within"]
 
 
 def test_the_tolerance_edge_both_ways():
@@ -143,8 +143,8 @@ def test_the_tolerance_edge_both_ways():
     for sign in (1, -1):
         inside = standby_figs(array=expected * (1 + sign * 0.049))
         outside = standby_figs(array=expected * (1 + sign * 0.051))
-        assert standby.makeup(inside, {"ss_bit_pa": 504.09})["within"]
-        assert not standby.makeup(outside, {"ss_bit_pa": 504.09})["within"]
+        assert standby.makeup(inside, {"tile_bit_pa": 504.09})["within"]
+        assert not standby.makeup(outside, {"tile_bit_pa": 504.09})["within"]
 
 
 def run_makeup(*paths):
@@ -156,7 +156,7 @@ def test_makeup_main_on_logs():
     r = run_makeup(CASES / "standby_ff_post.log", CASES / "standby_leak_ff_post.log")
     assert r.returncode == 0
     figs = dict(line.split(" = ") for line in r.stdout.splitlines())
-    assert float(figs["macro_sleep_na"]) == pytest.approx(880.483 + 256 * 0.504093, rel=1e-5)
+    assert float(figs["macro_sleep_na"]) == pytest.approx(880.483 + 256 * 0.49393, rel=1e-5)
 
 
 def test_makeup_main_fails_on_a_wrong_pin_log():
