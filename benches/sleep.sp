@@ -1,36 +1,4 @@
 sleep: retention over 1 us of sleep, wake to the first read, reset in a sleep, blocked accesses
-* Whole macro (transistor top + sleep sequencer in d_cosim,
-* benches/inc/sram_macro.sp), every Q loaded by its next stage
-* (benches/inc/qload.sp). The Python post measure/sleep.py reads sleep.txt
-* and prints errors, wake_ns, reset_errors, blocked_errors, sleep_ns and the
-* stored nodes' extremes after the release of S.
-*
-* Rising edge k at k x 10 ns (CLK high for the first half of each cycle).
-* The host's program, edge by edge (typed out in .control below); "forced"
-* is an access presented while READY = 0, which the macro must ignore:
-*   RST_N low to 4 ns; edge 1 raises READY
-*   2-17     write the checkerboard, word w = 0x5555 (w even), 0xAAAA (w odd)
-*   18       read word 14 (0x5555): Q holds the complement of word 15
-*   19-120   SLEEP_REQ = 1: parked at 19, S_REQ high from 20
-*   120-121  forced read of word 13 (0xAAAA; a parked RBL would read 0xFFFF):
-*            Q must keep word 15's 0xAAAA
-*   121      SLEEP_REQ = 0: the wake edge (S_REQ high 101 cycles, 1.01 us)
-*   122      read word 15 (0xAAAA: bit 15 = 1, RBL must fall; every Q bit changes)
-*   123-138  read words 0-15
-*   139-141  SLEEP_REQ = 1: parked at 139, S_REQ high from 140;
-*            RST_N low 1415-1417 ns, in the middle of that sleep (DR-2)
-*   140-142  forced write of 0x5555 (the complement) to word 3 (0xAAAA)
-*   142      first edge after the reset: READY rises
-*   143-144  read words 14 (every Q bit changes) and 3
-*   145-147  SLEEP_REQ = 1: parked at 145, S_REQ high from 146
-*   146-148  forced write of 0x5555 (the complement) to word 5 (0xAAAA)
-*   148      SLEEP_REQ = 0: the wake edge
-*   149      read word 5 (0xAAAA)
-*   150-151  SLEEP_REQ = 1: parked at 150, S_REQ high from 151;
-*            RST_N low 1515-1517 ns
-*   151-152  forced read of word 12 (0x5555): Q must keep word 5's 0xAAAA
-*   152      first edge after the reset (SLEEP_REQ = 0): READY rises
-*   153      read word 12 (0x5555)
 * Clock: 100 MHz, except that the host stops it, held low, from edge 23 to
 * edge 117 of the first sleep (950 ns), as an always-on host gates its clock
 * while the memory sleeps; it runs for three edges after S_REQ rises and
@@ -42,10 +10,10 @@ sleep: retention over 1 us of sleep, wake to the first read, reset in a sleep, b
 * at an idle edge WE, A and D keep their level. Every input is an ideal
 * PWL source with 100 ps edges behind 200 ohm, with points only where its
 * level changes (each PWL corner is a breakpoint that cuts the step).
-* The host is reactive: it samples READY at each falling edge of CLK and
-* passes its program's CE only while that sample is 1; a forced access
-* reaches the pin past that gate (XSPICE flop and gates below, in the
-* bench, not in the IP). Its program expects READY at edges 121, 142, 148
+* The host samples READY at each falling edge of CLK and passes its
+* program's CE only while that sample is 1; a forced access reaches the pin
+* past that gate (XSPICE flop and gates below, in the bench, not in the
+* IP). Its program expects READY at edges 121, 142, 148
 * and 152 (DR-1, DR-2); a later READY holds reads back, and
 * measure/sleep.py counts a read that did not happen as wrong bits.
 .include $ROOT/benches/inc/sram_macro.sp
@@ -147,6 +115,32 @@ Xl15 q15 vddl 0 qload
 set wr_singlescale
 set wr_vecnames
 let vd = $&vdd_c
+* Rising edge k at k x 10 ns (CLK high for the first half of each cycle).
+* The host's program, edge by edge (typed out in .control below); "forced"
+* is an access presented while READY = 0, which the macro must ignore:
+*   RST_N low to 4 ns; edge 1 raises READY
+*   2-17     write the checkerboard, word w = 0x5555 (w even), 0xAAAA (w odd)
+*   18       read word 14 (0x5555): Q holds the complement of word 15
+*   19-120   SLEEP_REQ = 1: parked at 19, S_REQ high from 20
+*   120-121  forced read of word 13 (0xAAAA; a parked RBL would read 0xFFFF):
+*            Q must keep word 15's 0xAAAA
+*   121      SLEEP_REQ = 0: the wake edge (S_REQ high 101 cycles, 1.01 us)
+*   122      read word 15 (0xAAAA: bit 15 = 1, RBL must fall; every Q bit changes)
+*   123-138  read words 0-15
+*   139-141  SLEEP_REQ = 1: parked at 139, S_REQ high from 140;
+*            RST_N low 1415-1417 ns, in the middle of that sleep (DR-2)
+*   140-142  forced write of 0x5555 (the complement) to word 3 (0xAAAA)
+*   142      first edge after the reset: READY rises
+*   143-144  read words 14 (every Q bit changes) and 3
+*   145-147  SLEEP_REQ = 1: parked at 145, S_REQ high from 146
+*   146-148  forced write of 0x5555 (the complement) to word 5 (0xAAAA)
+*   148      SLEEP_REQ = 0: the wake edge
+*   149      read word 5 (0xAAAA)
+*   150-151  SLEEP_REQ = 1: parked at 150, S_REQ high from 151;
+*            RST_N low 1515-1517 ns
+*   151-152  forced read of word 12 (0x5555): Q must keep word 5's 0xAAAA
+*   152      first edge after the reset (SLEEP_REQ = 0): READY rises
+*   153      read word 12 (0x5555)
 * --- the program, one entry per edge k: op (0 idle, 1 write, 2 read), word,
 * sleep_req, fc (1: forced, CE past the READY gate), iv (1: write the
 * complement of the checkerboard)
