@@ -7,12 +7,15 @@ concrete cases through it (headroom, range, stability and start-up at the worst
 corner, the logic's sequences, the budgets and the CPU time of the longest
 run) and reported only faults they could show. The plan was then fixed. A
 second reading of the fixed plan added the cases R2-1 to R2-3. No limit was
-eased for any of them.
+eased for any of them. The second stage's change of plan (simulation cost,
+the sleep bench, the drawn tile, the array supply pin) was reviewed the same
+way, which added R3-1 to R3-7.
 
 Status says whether the covering test or run is in the project now, and
-what it showed. R1 is the whole ``signoff run`` of 2026-12-25, R2 the
-``signoff sim`` runs after the power-up ramp (README, Results); all figures
-are from the schematic.
+what it showed. R1 is the whole ``signoff run`` of the first stage, R2 the
+``signoff sim`` runs after the power-up ramp, both on the schematic; R5 is
+``.ci/run`` of the second stage on a clean clone, with the array's tiles
+extracted (README, Results).
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +38,7 @@ are from the schematic.
      - sleep bench, whose host asserts CE only after sampling READY = 1
        (``wake_ns``, row wake_to_read, at ss); the sequencer's own Icarus
        check comes with seq_sim
-     - in place: wake_ns 13.9 ns at ss (R2), row met
+     - in place: wake_ns 12.57 ns at ss (R5; 13.9 ns in R2), row met
    * - DR-2
      - Reset during sleep releases PARK and raises READY at the same edge:
        the first read sees RBL still parked and reads all ones.
@@ -45,7 +48,7 @@ are from the schematic.
      - sleep bench: RST_N pulsed in the middle of a second sleep, then every
        word read (``reset_errors``, the project's row reset_in_sleep, every
        corner); the Icarus reset test comes with seq_sim
-     - in place: 0 bits at every corner (R2)
+     - in place: 0 bits at every corner (R2, R5)
    * - DR-3
      - End of a write at ff 1.32 V 85 C and fs 0.9 V 85 C: D and A changing
        at the falling edge reach the write bitlines before the write
@@ -58,7 +61,8 @@ are from the schematic.
      - march bench: every input turns to the opposite of the next cycle's
        value at the falling edge (``tools/gen_stimulus.py``, stress timing),
        at every corner (march_all)
-     - in place: march at every corner, 0 errors (R1, R2); written '1' node at least 0.850 V (0.9 V) and 1.240 V (1.32 V)
+     - in place: march at every corner, 0 errors (R1, R2, R5); written '1'
+       node at least 0.863 V (0.9 V) and 1.261 V (1.32 V), both fs (R5)
    * - DR-4
      - Leakage at ff 1.32 V 85 C: gate tunnelling of the devices that stay
        on in sleep was not in the budget.
@@ -66,8 +70,11 @@ are from the schematic.
      - Gate current is its own line; least gate area (W 0.15) on every device
        gated by a storage node.
      - leak bench prints each device's gate current, both cells, both states
-       (``doc/leakage.rst``)
-     - in place (leak bench)
+       (``doc/leakage.rst``); ``make inv1-gate``, a DC check of the kit's
+       inv_1 leakage at its fast Liberty corners
+     - in place: the model's inv_1 leakage, gate current included, lies
+       within 5 % of the Liberty's at 1.32 V and 1.65 V, -40 C, so the
+       Liberty counts gate current (``doc/leakage.rst``)
    * - DR-5
      - Leakage sum: adding the currents of VDD, bitlines, S, SB and wordlines
        cancels or doubles the 6T's access leakage.
@@ -102,9 +109,11 @@ are from the schematic.
      - margin; hides a slow read as a wrong one
      - ACC_EN settled a cycle ahead; the read bench prints ``margin_ns`` from
        the last Q bit to CLK's fall (the output latch closing).
-     - read bench (``margin_ns``) at tt and ss; the make target that delays
-       RWL until the read fails is not built yet (pending)
-     - margin at tt 3.89 ns, ss 0.69 ns (R2); RWL-delay target pending
+     - read bench (``margin_ns``) at tt and ss; ``make rwl-delay`` on the
+       read-path bench at ss (``doc/read_margin.rst``)
+     - margin at tt 3.89 ns, ss 0.69 ns (R2, schematic); on the extracted
+       tile the read at ss fails once RWL comes 2.7 to 2.8 ns later than
+       now
    * - DR-9
      - A longer sg13_lv NMOS has a lower threshold: long NMOS sleep devices
        would make the cell leak about as much as the 6T.
@@ -130,7 +139,8 @@ are from the schematic.
      - leak bench on both placements (``make leak-sweep``); sleep bench
        prints the stored nodes' extremes after S is released
        (``wake_q1_min_v``, ``wake_q0_max_v``)
-     - in place: least stored '1' 0.852 V (ff), highest '0' 7 mV (ff), 0.9 V (R2)
+     - in place: least stored '1' 0.870 V (ff), highest '0' 6.9 mV (ff),
+       0.9 V (R5)
    * - R2-1
      - An access presented at the wake edge, or at the first edge after a
        reset, while READY is 0: if ACC_EN were taken after the edge, the
@@ -160,3 +170,72 @@ are from the schematic.
      - march bench: inputs valid only 1 ns before each rising edge and
        turned to the opposite 0.3 ns after it, at every corner
      - in place: 0 errors at tt, ff, sf, fs and ss 1.32 V (R1), ss 0.9 V (R2)
+   * - R3-1
+     - CI's CPU after the planned levers: 10 march and 5 sleep runs with the
+       tile's configuration, the faults and the read-path samples come to
+       14,000 to 17,000 s, over the 14,400 s that 2 cores give in 120 min.
+     - CI fails on 2 cores
+     - KLU, a 1 ns step bound and damped trapezoidal integration in every
+       whole-macro deck; the write driver on ctl's clock phases (36 devices
+       a column, was 42); the sleep bench cut to the cycles its figures
+       need; reltol 2e-3 for the march and sleep, taken after a figure by
+       figure comparison.
+     - README, CPU time: each run's ``rusage``, ``tools/cpu_table.py`` in
+       ``.ci/run``, the whole CI under ``/usr/bin/time``
+     - in place: the whole CI took 8,952 s of CPU and 22 minutes on 8 cores
+       (R5, ``.ci/run`` on a clean clone), against 9,000 s
+   * - R3-2
+     - A sleep bench cut to two sleeps can present only two blocked accesses
+       where the row needs four.
+     - blocks four rows, or a false pass
+     - The sleep bench keeps two wakes and two resets (short sleeps of 2 to 3
+       cycles), a blocked read and a blocked write at each kind of edge.
+     - sleep bench, project row blocked_access, every corner; the measure
+       fails unless all four runs are there
+     - in place: 0 bits at every corner (R5)
+   * - R3-3
+     - The macro's sleep current mixes supplies, and the lumped write-bitline
+       loads (single unstacked NMOS W 4.2 um) overstate the idle cells'
+       access leakage about three times.
+     - false figure on the datasheet
+     - Lumped write-bitline loads built as the stacked access path with its
+       sleep device (``tools/gen_array.py``); the array on its own pin
+       VDDARRAY; the standby bench measures the periphery on VDD at the leak
+       bench's corners.
+     - standby bench (``make standby``, ``doc/standby.rst``); the march at sf
+       writes through the changed loads
+     - in place: march at sf 0 bits wrong at both supplies (R5)
+   * - R3-4
+     - Read at ss, far word: the weakest of 256 read ports adds about 0.7 ns,
+       the whole margin to the output latch closing, before the extracted
+       bitline is counted; CI reads at nominal only.
+     - margin; a stale read on silicon
+     - One-column read-path bench on the extracted tile, 30 fixed-seed
+       samples at ss, and a project row holding the margin above 0.
+     - read_path bench, project row read_path_margin
+     - in place: least margin 2.44 ns of 30 samples on the extracted tile
+       (R5)
+   * - R3-5
+     - Fault C1 aimed at leak_ratio, a row the clean cell already misses, can
+       never be caught.
+     - false pass of a planted fault
+     - A project row on the leak bench at the recorded best figure (ratio at
+       most 0.30), met by the clean cell; C1 aims at it.
+     - C1 against leak_ratio_recorded
+     - in place: caught, 0.477 with the fault, 0.284 clean (R5)
+   * - R3-6
+     - In the sleep bench's stopped clock every held edge still wrote PWL
+       points, each a breakpoint that cuts the step: 4,539 points at ss.
+     - cost
+     - The host writes a PWL point only where a level changes.
+     - accepted points between 260 and 1150 ns of the sleep bench
+     - in place: 890 at ss (run S), against 4,539
+   * - R3-7
+     - A block hung on the wrong supply pin passes every bench that ties the
+       pins, and moves 45 to 59 nA between the standby bench's figures.
+     - false figure on the datasheet
+     - The standby check holds the array pin's current to 60 times the
+       per-bit figure plus the lumped loads' access paths, within 5 %.
+     - ``make standby`` and tests/test_standby.py
+     - in place: the precharges moved to VDDARRAY in a scratch copy gave
+       +43.5 % and failed the check (SB2, ``doc/standby.rst``)

@@ -142,3 +142,13 @@ Simulation cost, second stage
     node low before CKIB fell, while a falling D met the PMOS side already
     shut by CKI. Fix: four input inverters again (36 devices a column,
     against 42 in the first stage).
+13. **Damped trapezoidal steps stop the macro's read at fs, 0.9 V, -20 C.**
+    A crossing, outside the lock's corners (``make crossings``, run X2):
+    "timestep too small" at 6.14 ns, "trouble with node clk", with xmu 0.4
+    and a 1 ns step bound. Cause: the same stiff input nodes as item 11;
+    xmu 0.4 damps them enough at the five corners of the lock (R4) but not
+    at every crossing, and the outcome moves erratically with xmu (0.3 ran
+    through, 0.2 stopped in the ramp; scratch copies of the X2 deck, run
+    FC). Gear integration ran through there and at ss, but a march with it
+    took 808 s against 606 s. Not mended: the lock's corners keep xmu 0.4,
+    and the crossing's read ran with Gear (``doc/crossings.rst``).
