@@ -20,9 +20,10 @@ Results
 -------
 
 Run **SB3**: ``make standby`` on the tree of commit 22d6bc4 (the array's real
-tiles are the drawn tile's extraction, the periphery its schematic), with the
-make-up held to the extracted tile's per-bit figure, which the leak bench
-prints beside the schematic cell's. No mismatch.
+tiles are the drawn tile's extraction, the periphery its schematic), its
+make-up then recomputed from the same logs by the measure of 3d9ee28, which
+holds the array to the extracted tile's per-bit figure (the leak bench
+prints it beside the schematic cell's). No mismatch.
 
 =============================  ==============  ==============  ==============
 figure (SB3)                   ff, 1.32 V,     tt, 1.2 V,      tt, 1.2 V,
