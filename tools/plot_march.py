@@ -63,7 +63,7 @@ def main(argv):
         ax.set_xlabel("time (ns)")
         ax.set_ylabel("V")
         ax.legend(fontsize=7, loc="upper right")
-    fig.suptitle("sram16x16 march read-back (schematic, black 1, white 0, red wrong, grey lumped)",
+    fig.suptitle("sram16x16 march read-back (extracted tile, schematic periphery; black 1, white 0, red wrong, grey lumped)",
                  fontsize=9)
     fig.tight_layout()
     fig.savefig(argv[-1], dpi=80)
