@@ -328,12 +328,13 @@ save v(vdd) v(clk) v(ce) v(we) v(a0) v(a1) v(a2) v(a3) v(rst_n) v(ready) v(xm.s_
 * stop after edge 153's cycle
 * logic levels and ns: the configuration's reltol (1e-4, for the pA of the
 * leak bench) would cost twice the time points; the fourth tran argument
-* lifts the step bound from the 100 ps print step to 1 ns. Trapezoidal
-* integration damped by xmu 0.4: plain trap rang at the host's 200 ohm input
-* nodes in the power-up ramp and stopped the run at ss with "timestep too
-* small"
+* lifts the step bound from the 100 ps print step to 5 ns, for the 950 ns of
+* stopped clock (every figure as with 1 ns at ss and fs, 10 % fewer points).
+* Trapezoidal integration damped by xmu 0.4: plain trap rang at the host's
+* 200 ohm input nodes in the power-up ramp and stopped the run at ss with
+* "timestep too small"
 option reltol=2e-3 klu method=trap xmu=0.4
-tran 100p 1540n 0 1n
+tran 100p 1540n 0 5n
 rusage all
 wrdata sleep.txt v(vdd) v(clk) v(ce) v(we) v(a0) v(a1) v(a2) v(a3) v(rst_n) v(ready) v(xm.s_req)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
