@@ -182,8 +182,9 @@ extracted (README, Results).
        figure comparison.
      - README, CPU time: each run's ``rusage``, ``tools/cpu_table.py`` in
        ``.ci/run``, the whole CI under ``/usr/bin/time``
-     - in place: the whole CI took 8,952 s and 9,340 s of CPU in two runs on
-       clean clones (R5, R6), 22 minutes each on 8 cores, against 9,000 s
+     - in place: the whole CI took 8,952 s, 9,340 s and 9,680 s of CPU in
+       three runs on clean clones (R5, R6, R7), 22 to 23 minutes each on 8
+       cores, against 9,000 s: at the budget, with no margin
    * - R3-2
      - A sleep bench cut to two sleeps can present only two blocked accesses
        where the row needs four.
