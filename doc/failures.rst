@@ -152,3 +152,12 @@ Simulation cost, second stage
     FC). Gear integration ran through there and at ss, but a march with it
     took 808 s against 606 s. Not mended: the lock's corners keep xmu 0.4,
     and the crossing's read ran with Gear (``doc/crossings.rst``).
+14. **The whole CI sits at its 9,000 s budget, over it in two of three
+    runs.** Clean-clone runs of the same circuits: 8,952 s (R5), 9,340 s
+    (R6) and 9,680 s (R7), all under the 12,000 s ceiling. Cause: ten march
+    runs of 500 to 650 s and five sleep runs of 470 to 580 s are nine tenths
+    of it, each bound by about 2,650 PSP device loads a Newton iteration;
+    the same march deck took 5,822 to 6,212 s across the three runs, so the
+    machine moves the total by several percent. Not mended further: the
+    cuts left (the write driver's latch feedback, a shared REN inverter)
+    come to under 4 % (README, CPU time).
