@@ -1,8 +1,6 @@
-# navstack sram16x16: build, tests and sign-off.
-# `make` builds what the benches need from source; `make test` runs the
-# project's tests and sign-off (the README's test command).
 
 SHELL := /bin/bash
+comma := ,
 PY ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
@@ -10,21 +8,26 @@ CONFIGS := $(wildcard signoff/*.toml)
 
 all: rtl gen gds
 
-# Python packages that the measures, the layout scripts and the tests import
+# python packages imported here
 deps:
 	$(PY) -m pip install -q --disable-pip-version-check numpy scipy matplotlib pytest klayout
 
-# --- the sleep sequencer, compiled for ngspice's d_cosim (Icarus) ---------
+# the sleep sequencer, compiled for ngspice's d_cosim (Icarus)
 rtl:
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -Wno-timescale -s sleep_seq_cosim \
 	  -o build/rtl/sleep_seq.vvp rtl/sleep_seq_cosim.sv rtl/sleep_seq.sv
 
-# --- generated netlists and hosts -------------------------------------------
-# `make gen` types each out again under build/gen/; signoff's [[rebuilt]]
-# holds the committed copies equal to them. `make regen` renews the committed
-# copies after a change of a generator.
-GEN := build/gen/array.sp build/gen/sram16x16.sp build/gen/march_host.sp build/gen/read_host.sp
+# the macro's model and its testbench; the model bench compiles its own copy
+.PHONY: model
+model:
+	mkdir -p build/model
+	iverilog -g2012 -Wall -o build/model/model_tb.vvp benches/model/model_tb.sv model/sram16x16.sv
+
+# generated netlists and hosts, held equal to the committed copies by
+# signoff's [[rebuilt]]; regen renews the copies
+GEN := build/gen/array.sp build/gen/sram16x16.sp build/gen/march_host.sp build/gen/read_host.sp \
+  build/gen/periphery.sp
 
 gen: $(GEN)
 
@@ -44,11 +47,16 @@ build/gen/read_host.sp: tools/gen_stimulus.py measure/program.py
 	@mkdir -p build/gen
 	$(PY) tools/gen_stimulus.py read plain > $@
 
+build/gen/periphery.sp: tools/gen_model_periphery.py tools/gen_top.py tools/gen_array.py cells/read_sense.sp cells/precharge.sp cells/write_driver.sp
+	@mkdir -p build/gen
+	$(PY) tools/gen_model_periphery.py > $@
+
 regen: gen
 	cp build/gen/array.sp build/gen/sram16x16.sp cells/
 	cp build/gen/march_host.sp build/gen/read_host.sp benches/inc/
+	cp build/gen/periphery.sp benches/model/
 
-# --- tests and sign-off -----------------------------------------------------
+# tests and sign-off
 pytest:
 	$(PY) -m pytest -q
 
@@ -58,22 +66,44 @@ signoff:
 
 test: deps all pytest signoff
 
-# --- the main job: the march at the typical corner, both supply ends -------
-# Runs the march bench on the transistors through signoff (tt, 0.9 V and
-# 1.32 V, 27 C) and plots what each read gave back.
+# the main job: the march at tt, both supply ends, and its plot
 MARCH_RUNS := build/signoff/sram16x16.sim.march/spec/march
+MARCH_PNG ?= build/march_tt.png
 march: deps all
 	signoff sim signoff/sram16x16.toml march --corner tt --at vdd=0.9,1.32
 	$(PY) tools/plot_march.py $(MARCH_RUNS)/tt_vdd_0.9/march.txt \
-	  $(MARCH_RUNS)/tt_vdd_1.32/march.txt build/march_tt.png
+	  $(MARCH_RUNS)/tt_vdd_1.32/march.txt $(MARCH_PNG)
 
-# --- longer runs outside CI; their results are recorded in doc/ ---------------
-# The leakage attempts of doc/leakage.rst (ff, 1.32 V, 85 C): variants of the
-# cell's stacks, each run through the leak bench's deck.
+# datasheet plots, each from its own run named in its title
+PLOTS := build/plots
+LEAK_TEMPS := -20,0,20,40,60,85
+.PHONY: plots plot-read plot-wake plot-leak
+plots: plot-read plot-wake plot-leak tile-png
+	$(MAKE) march MARCH_PNG=doc/march_tt.png
+
+plot-read: deps all
+	signoff sim signoff/sram16x16.toml read --corner ss --at vdd=0.9 --out $(PLOTS)/read
+	$(PY) tools/plot_read.py $(PLOTS)/read/spec/read/ss_vdd_0.9/read.txt doc/read_ss.png \
+	  "make plot-read: signoff sim read, ss, 0.9 V, -20 C (extracted tile)"
+
+plot-wake: deps all
+	signoff sim signoff/sram16x16.toml sleep --corner ss --out $(PLOTS)/wake
+	$(PY) tools/plot_wake.py $(PLOTS)/wake/spec/sleep/ss_vdd_0.9/sleep.txt doc/wake_ss.png \
+	  "make plot-wake: signoff sim sleep, ss, 0.9 V, -20 C (extracted tile)"
+
+# the leak runs exit 1 on leak_ratio, which is missed at ff; a run that gave
+# no figures stops the plot
+plot-leak: deps all
+	signoff sim signoff/sram16x16.toml leak --corner tt,ff --at temp=$(LEAK_TEMPS) -j 2 --out $(PLOTS)/leak || true
+	$(PY) -m measure.leak_temp doc/leak_temp.png \
+	  "make plot-leak: signoff sim leak, tt 1.2 V and ff 1.32 V (schematic cells, extracted tile)" \
+	  $(foreach c,tt ff,$(foreach t,$(subst $(comma), ,$(LEAK_TEMPS)),$(c):$(PLOTS)/leak/spec/leak/$(c)_temp_$(t).0/post.log))
+
+# longer runs outside CI, recorded in doc/
 leak-sweep:
 	$(PY) tools/leak_sweep.py
 
-# --- the drawn tile: its GDS, its plot and the project's own rule measure ---
+# the drawn tile
 gds:
 	@mkdir -p build/gds
 	$(PY) layout/ss_tile.py build/gds/ss_tile.gds
@@ -84,10 +114,8 @@ tile-png: gds
 rules: gds
 	$(PY) layout/rules.py build/gds/ss_tile.gds
 
-# The macro's sleep current for the datasheet (no row): the standby bench and
-# the leak bench at ff, 1.32 V, 85 C and tt, 1.2 V, 27 and 37 C, then the
-# array's current held to its make-up (doc/standby.rst). The leak runs exit 1
-# on leak_ratio, which is missed; a run that gave no figures fails the make-up.
+# macro sleep current (doc/standby.rst). The leak runs exit 1 on leak_ratio,
+# which is missed; a run that gave no figures fails the make-up
 STANDBY := build/standby
 .PHONY: standby inv1-gate
 standby: all
@@ -99,15 +127,12 @@ standby: all
 	  $(PY) -m measure.standby makeup $(STANDBY)/sim/spec/standby/$${c%%:*}/post.log \
 	    $(STANDBY)/$${c#*:}/post.log || exit 1; done
 
-# DR-4: the kit's inv_1 leakage, gate current included, against its fast Liberty files
+# inv_1 leakage against its Liberty (DR-4)
 inv1-gate:
 	$(PY) tools/inv1_gate.py
 
-# --- the read window and the crossings (doc/read_margin.rst, doc/crossings.rst)
-# rwl-delay: ROW15 of the read-path bench later step by step at ss, no
-# mismatch, until the read fails (DR-8). crossings: each block's shortest
-# bench and the macro's read once at each crossing of crossings/sram16x16.toml,
-# two simulations at a time; a missed row does not stop the rest.
+# read window and crossings (doc/read_margin.rst, doc/crossings.rst); a
+# missed row at a crossing does not stop the rest
 .PHONY: rwl-delay crossings
 CROSSINGS := $(shell awk -F'"' '/^name = / && c {printf "%s%s", s, $$2; s=","} /^\[\[corner\]\]/ {c=1; next} {c=0}' crossings/sram16x16.toml 2>/dev/null)
 CROSSING_BENCHES := leak snm tile read_path unit_read_path unit_sleepbuf seq_dcosim read

@@ -1,21 +1,7 @@
 * leak: sleep leakage per bit of ss_bitcell against the minimum 6T ref_6t
-*
-* Both cells under the same sleep bias, each stored state in its own copy:
-* VDD at {vdd}; for ss_bitcell S at {vdd} and SB, WWL, RWL, WBL, WBLB, RBL at
-* 0 V; for ref_6t WL, BL, BLB at 0 V. Every line has its own source (inputs
-* through 200 ohm), and VSS its own 0 V source, so each current is read
-* apart. The state is set by .ic (the operating point is solved with q and
-* qb clamped, so the stacks' inner nodes start settled), the clamps are
-* released, and the currents are written for the post, which takes their mean
-* over the second half of the record (the cells settle within a few ns).
-* Per-bit leakage (measure/leak.py) is the current delivered by the sources
-* above ground, VDD and S, mean over both states; what leaves into the
-* held-low lines is printed beside it, never added again (DR-5). Each
-* device's gate current is the operating-point quantity ige of its PSP
-* instance, and each stack's current is the terminal current of its end
-* device (ise, ide); both are written with the sources' currents.
 
-* ---- ss_bitcell, q = 1 ------------------------------------------------------
+* each cell in sleep bias, every line and VSS on its own source
+* ss_bitcell, q = 1
 Vdd_ss1 vdd_ss1 0 {vdd}
 Vss_ss1 vss_ss1 0 0
 Vs_ss1 s_ss1_d 0 {vdd}
@@ -34,7 +20,7 @@ Vrbl_ss1 rbl_ss1_d 0 0
 Rrbl_ss1 rbl_ss1_d rbl_ss1 200
 Xss1 wbl_ss1 wblb_ss1 rbl_ss1 wwl_ss1 rwl_ss1 s_ss1 sb_ss1 vdd_ss1 vss_ss1 ss_bitcell
 
-* ---- ss_bitcell, q = 0 ------------------------------------------------------
+* ss_bitcell, q = 0
 Vdd_ss0 vdd_ss0 0 {vdd}
 Vss_ss0 vss_ss0 0 0
 Vs_ss0 s_ss0_d 0 {vdd}
@@ -53,7 +39,7 @@ Vrbl_ss0 rbl_ss0_d 0 0
 Rrbl_ss0 rbl_ss0_d rbl_ss0 200
 Xss0 wbl_ss0 wblb_ss0 rbl_ss0 wwl_ss0 rwl_ss0 s_ss0 sb_ss0 vdd_ss0 vss_ss0 ss_bitcell
 
-* ---- ref_6t, q = 1 ----------------------------------------------------------
+* ref_6t, q = 1
 Vdd_rf1 vdd_rf1 0 {vdd}
 Vss_rf1 vss_rf1 0 0
 Vwl_rf1 wl_rf1_d 0 0
@@ -64,7 +50,7 @@ Vblb_rf1 blb_rf1_d 0 0
 Rblb_rf1 blb_rf1_d blb_rf1 200
 Xrf1 bl_rf1 blb_rf1 wl_rf1 vdd_rf1 vss_rf1 ref_6t
 
-* ---- ref_6t, q = 0 ----------------------------------------------------------
+* ref_6t, q = 0
 Vdd_rf0 vdd_rf0 0 {vdd}
 Vss_rf0 vss_rf0 0 0
 Vwl_rf0 wl_rf0_d 0 0
@@ -75,9 +61,8 @@ Vblb_rf0 blb_rf0_d 0 0
 Rblb_rf0 blb_rf0_d blb_rf0 200
 Xrf0 bl_rf0 blb_rf0 wl_rf0 vdd_rf0 vss_rf0 ref_6t
 
-* ---- ss_tile, checkerboard ---------------------------------------------------
-* signoff simulates the tile's extraction here; its per-bit figure is a
-* quarter of what VDD and S deliver, two cells holding 1 and two holding 0
+* ss_tile, checkerboard
+* signoff puts the extracted tile here
 Vdd_tile vdd_tile 0 {vdd}
 Vss_tile vss_tile 0 0
 Vs_tile s_tile_d 0 {vdd}
@@ -107,6 +92,8 @@ Rwblb1_tile wblb1_tile_d wblb1_tile 200
 Xtile wbl0_tile rbl0_tile wblb0_tile wbl1_tile rbl1_tile wblb1_tile wwl0_tile rwl0_tile wwl1_tile rwl1_tile s_tile sb_tile vdd_tile vss_tile ss_tile
 
 * stored states
+* The operating point is solved with q and qb clamped, so the stacks' inner
+* nodes start settled. The post averages the second half of the record.
 .ic v(xss1.q)={vdd} v(xss1.qb)=0 v(xss0.q)=0 v(xss0.qb)={vdd}
 .ic v(xrf1.q)={vdd} v(xrf1.qb)=0 v(xrf0.q)=0 v(xrf0.qb)={vdd}
 .ic v(xtile.xc00.q)={vdd} v(xtile.xc00.qb)=0 v(xtile.xc01.q)=0 v(xtile.xc01.qb)={vdd}
@@ -115,13 +102,13 @@ Xtile wbl0_tile rbl0_tile wblb0_tile wbl1_tile rbl1_tile wblb1_tile wwl0_tile rw
 .tran 1n 200n
 
 .control
-* sources' currents (the sums) and the storage nodes (the states held)
+* source currents and storage nodes
 save v(vdd_ss1) v(xss1.q) v(xss0.q) v(xrf1.q) v(xrf0.q)
 foreach c ss1 ss0
   foreach l dd ss s sb wwl rwl wbl wblb rbl
     save i(v{$l}_{$c})
   end
-  * PSP operating-point quantities: gate, drain, source terminal currents
+  * gate, drain and source currents of each device
   foreach d xa.xp1 xa.xp2 xa.xp3 xb.xp1 xb.xp2 xb.xp3
     foreach t ige ide ise
       save @n.x{$c}.{$d}.nsg13_lv_pmos[{$t}]

@@ -3,10 +3,8 @@ march: checkerboard and its inverse written to all 16 words and read back
 .include $ROOT/benches/inc/march_host.sp
 .include $ROOT/benches/inc/qload.sp
 
-* power-up: the supplies ramp from 0 V over the first 2 ns, so the operating
-* point is solved with every node at 0 V (at the slow corner the macro's
-* latches and cells left ngspice's operating point to its transient
-* fallback, or failed it); RST_N is held low until 4 ns
+* supplies ramp from 0 V: at ss the operating point of the latches and
+* cells failed or fell back to a transient
 VDD vdd 0 PWL(0 0 2n {vdd})
 VDDL vddl 0 PWL(0 0 2n {vdd})
 Xhost clk rst_n sleep_req ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 host_march
@@ -29,18 +27,15 @@ Xl14 q14 vddl 0 qload
 Xl15 q15 vddl 0 qload
 
 .control
-* the stored nodes of tile 7_7 (words 14-15, bits 14-15) for the written '1'
-* figure (DR-3), under the extracted tile's net names
+* stored nodes of tile 7_7 for the written '1' (DR-3)
 set wr_singlescale
 set wr_vecnames
 save v(xm.xtop.xarr.xt7_7.xc00_q) v(xm.xtop.xarr.xt7_7.xc00_qb) v(xm.xtop.xarr.xt7_7.xc01_q) v(xm.xtop.xarr.xt7_7.xc01_qb) v(xm.xtop.xarr.xt7_7.xc10_q) v(xm.xtop.xarr.xt7_7.xc10_qb) v(xm.xtop.xarr.xt7_7.xc11_q) v(xm.xtop.xarr.xt7_7.xc11_qb)
 + v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-* logic levels and ns: the configuration's reltol (1e-4, for the pA of the
-* leak bench) would cost twice the time points; the fourth tran argument
-* lifts the step bound from the 100 ps print step to 1 ns. Trapezoidal
-* integration damped by xmu 0.4: plain trap rang at the host's 200 ohm input
-* nodes in the power-up ramp and stopped the run at ss with "timestep too
-* small"
+* reltol above the configuration's 1e-4, which is set for the leak bench's
+* pA. Plain trap rang at the 200 ohm input nodes in the power-up ramp and
+* stopped at ss, so it is damped by xmu 0.4. XSPICE lowers trtol to 1 here,
+* and raising it again stopped the run (doc/failures.rst)
 option reltol=2e-3 klu method=trap xmu=0.4
 tran 100p 670n 0 1n
 rusage all

@@ -1,15 +1,12 @@
 read_path: one column's read path at the far row, under mismatch
 
-* delays after CLK's edge at the pin, from the macro's read bench at ss,
-* 0.9 V, -20 C (signoff sim read --corner ss, a scratch copy saving ROW15,
-* REN, PCH_N and PRK; schematic): ROW 0.566 ns after the rise and 0.777 ns
-* after the fall, REN 0.482 and 0.500 ns, PCH_N 0.286 and 1.604 ns; PRK low
+* delays after CLK, from the read bench at ss, 0.9 V, -20 C (schematic)
 .param d_row_r=0.566n d_row_f=0.777n
 .param d_ren_r=0.482n d_ren_f=0.500n
 .param d_pch_r=0.286n d_pch_f=1.604n
-* first read at t1 (row 14, stores 0), measured read at t2 (row 15, stores 1)
+* read row 14 (0) at t1, then the measured row 15 (1) at t2
 .param t1=5n t2=15n half=5n edge=100p
-* later ROW15 rise for make rwl-delay (DR-8); 0 here
+* later ROW15 rise for make rwl-delay (DR-8)
 .param row_late=0
 
 .include $ROOT/benches/inc/qload.sp
@@ -17,11 +14,11 @@ read_path: one column's read path at the far row, under mismatch
 VDD vdd 0 {vdd}
 VDDL vddl 0 {vdd}
 
-* bench clock: the reference of access_ns; CLK itself drives nothing here
+* reference of access_ns, drives nothing
 VCLK clk_d 0 PULSE(0 {vdd} {t1-edge/2} {edge} {edge} {half-edge} 10n)
 RCLK clk_d clk 200
 
-* ctl's and row_dec's outputs at the macro's delays, 200 ohm, 100 ps edges
+* ctl and row_dec outputs
 VROW14 row14_d 0 PWL(0 0 {t1+d_row_r-edge/2} 0 {t1+d_row_r+edge/2} {vdd} {t1+half+d_row_f-edge/2} {vdd} {t1+half+d_row_f+edge/2} 0)
 RROW14 row14_d row14 200
 VROW15 row15_d 0 PWL(0 0 {t2+d_row_r+row_late-edge/2} 0 {t2+d_row_r+row_late+edge/2} {vdd} {t2+half+d_row_f-edge/2} {vdd} {t2+half+d_row_f+edge/2} 0)
@@ -74,8 +71,7 @@ XWL13 row13 wen ren wwl13 rwl13 vdd 0 wl_driver
 XWL14 row14 wen ren wwl14 rwl14 vdd 0 wl_driver
 XWL15 row15 wen ren wwl15 rwl15 vdd 0 wl_driver
 
-* wordline loads of the other 14 columns, as cells/array.sp estimates them:
-* their access and read-port gates and 70 um of wire
+* wordline loads of the other 14 columns
 XLW0 0 wwl0 0 0 sg13_lv_nmos w=16.8u l=0.13u as=5.712p ad=5.712p ps=34.28u pd=34.28u
 XLR0 0 rwl0 0 0 sg13_lv_nmos w=4.2u l=0.13u as=1.428p ad=1.428p ps=9.08u pd=9.08u
 XCW0 wwl0 0 cparasitic c=14f
@@ -160,8 +156,7 @@ XCK15 wwl15 rwl15 cparasitic c=3.5f
 * sleep gates awake
 XSB s_req s sb vdd 0 sleep_buffer
 
-* the column pair: 8 tiles, rows 2k and 2k+1; column 0 is read, column 1
-* is its neighbour, loaded and read alike
+* column pair: column 0 read, column 1 its neighbour, read alike
 XT0 wbl0 rbl0 wblb0 wbl1 rbl1 wblb1 wwl0 rwl0 wwl1 rwl1 s sb vdd 0 ss_tile
 XT1 wbl0 rbl0 wblb0 wbl1 rbl1 wblb1 wwl2 rwl2 wwl3 rwl3 s sb vdd 0 ss_tile
 XT2 wbl0 rbl0 wblb0 wbl1 rbl1 wblb1 wwl4 rwl4 wwl5 rwl5 s sb vdd 0 ss_tile
@@ -171,8 +166,7 @@ XT5 wbl0 rbl0 wblb0 wbl1 rbl1 wblb1 wwl10 rwl10 wwl11 rwl11 s sb vdd 0 ss_tile
 XT6 wbl0 rbl0 wblb0 wbl1 rbl1 wblb1 wwl12 rwl12 wwl13 rwl13 s sb vdd 0 ss_tile
 XT7 wbl0 rbl0 wblb0 wbl1 rbl1 wblb1 wwl14 rwl14 wwl15 rwl15 s sb vdd 0 ss_tile
 
-* write bitlines held at the last write (0), as the write drivers keep
-* them: an inverter of the driver's output size on each, input through 200 ohm
+* write bitlines held at the last write, as the write drivers keep them
 VWD0 wd0_d 0 {vdd}
 VWD1 wd1_d 0 0
 RWD0 wd0_d wd0 200
@@ -186,7 +180,7 @@ XH1 wd1 wblb0 vdd 0 blhold
 XH2 wd0 wbl1 vdd 0 blhold
 XH3 wd1 wblb1 vdd 0 blhold
 
-* column periphery and the next stage on Q
+* column periphery
 XPC0 pch_n park rbl0 vdd 0 precharge
 XRS0 rbl0 ren q0 vdd 0 read_sense
 XQL0 q0 vddl 0 qload
@@ -194,8 +188,8 @@ XPC1 pch_n park rbl1 vdd 0 precharge
 XRS1 rbl1 ren q1 vdd 0 read_sense
 XQL1 q1 vddl 0 qload
 
-* stored states: row 15 of column 0 holds 1 (RBL falls); every other cell
-* holds 0, so no other read port helps the discharge
+* stored states: only row 15 of column 0 holds 1, so no other read port
+* helps the discharge
 .ic v(xt0.xc00.q)=0 v(xt0.xc00.qb)={vdd} v(xt0.xc01.q)=0 v(xt0.xc01.qb)={vdd}
 .ic v(xt0.xc10.q)=0 v(xt0.xc10.qb)={vdd} v(xt0.xc11.q)=0 v(xt0.xc11.qb)={vdd}
 .ic v(xt1.xc00.q)=0 v(xt1.xc00.qb)={vdd} v(xt1.xc01.q)=0 v(xt1.xc01.qb)={vdd}
@@ -215,8 +209,8 @@ XQL1 q1 vddl 0 qload
 
 .control
 option reltol=1e-3 klu method=trap
-* keep the 100 ps bound on the step: with a 1 ns bound the slow rise of SN
-* near threshold is skipped over and access reads 0.43 ns short at ss
+* Keep the step bound at 100 ps. With 1 ns the slow rise of SN near its
+* threshold is skipped and access reads 0.43 ns short at ss.
 save v(vdd) v(clk) v(ren) v(q0) v(rbl0) v(rwl15) v(row15) v(pch_n) v(xrs0.sn)
 tran 100p 23n
 rusage

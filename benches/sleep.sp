@@ -1,42 +1,23 @@
 sleep: retention over 1 us of sleep, wake to the first read, reset in a sleep, blocked accesses
-* Clock: 100 MHz, except that the host stops it, held low, from edge 23 to
-* edge 117 of the first sleep (950 ns), as an always-on host gates its clock
-* while the memory sleeps; it runs for three edges after S_REQ rises and
-* for the four up to the wake edge, so the sleep is entered and left with
-* the clock running. With the clock stopped the macro is static (PARK holds
-* the precharge off, ACC_EN = 0 holds every wordline low).
-* Host timing: CE, WE, A, D and SLEEP_REQ are valid from 1 ns before the
-* edge that samples them and change to the opposite value 0.3 ns after it;
-* at an idle edge WE, A and D keep their level. Every input is an ideal
-* PWL source with 100 ps edges behind 200 ohm, with points only where its
-* level changes (each PWL corner is a breakpoint that cuts the step).
-* The host samples READY at each falling edge of CLK and passes its
-* program's CE only while that sample is 1; a forced access reaches the pin
-* past that gate (XSPICE flop and gates below, in the bench, not in the
-* IP). Its program expects READY at edges 121, 142, 148
-* and 152 (DR-1, DR-2); a later READY holds reads back, and
-* measure/sleep.py counts a read that did not happen as wrong bits.
 .include $ROOT/benches/inc/sram_macro.sp
 .include $ROOT/benches/inc/qload.sp
 
-* power-up: the supplies ramp from 0 V over the first 2 ns, so the operating
-* point is solved with every node at 0 V (at the slow corner the macro's
-* latches and cells left ngspice's operating point to its transient
-* fallback, or failed it); RST_N is held low until 4 ns
+* supplies ramp from 0 V: at ss the operating point of the latches and
+* cells failed or fell back to a transient
 VDD vdd 0 PWL(0 0 2n {vdd})
 VDDL vddl 0 PWL(0 0 2n {vdd})
 
-* clock: rises through vdd/2 at k x 10 ns, 100 ps edges; the host stops it
-* (held low) for edges 26-115 of the first sleep: typed out in .control
+* clock, typed out in .control. The host stops it, held low, for 950 ns of
+* the first sleep, as an always-on host gates its clock while the memory
+* sleeps; it runs for three edges after S_REQ rises and four up to the wake
 VCLK clk_s 0 PWL(0 0 1n 0)
 RCLK clk_s clk 200
-* reset: released at 4 ns; pulsed low in the middle of the second sleep
-* and in the fourth
+* reset, pulsed in the second and fourth sleeps
 VRST rst_s 0 PWL(0 0 3.95n 0 4.05n {vdd} 1414.95n {vdd} 1415.05n 0 1416.95n 0 1417.05n {vdd}
 + 1514.95n {vdd} 1515.05n 0 1516.95n 0 1517.05n {vdd})
 RRST rst_s rst_n 200
 
-* the program's inputs: placeholders, typed out in .control (alter)
+* program inputs, typed out in .control
 VSLP slp_s 0 PWL(0 0 1n 0)
 RSLP slp_s sleep_req 200
 VWE we_s 0 PWL(0 0 1n 0)
@@ -49,8 +30,7 @@ VA2 a2_s 0 PWL(0 0 1n 0)
 RA2 a2_s a2 200
 VA3 a3_s 0 PWL(0 0 1n 0)
 RA3 a3_s a3 200
-* write data: the checkerboard needs one level for the even bits, one for the
-* odd (swapped for the complement)
+* even and odd data bits
 VDE de_s 0 PWL(0 0 1n 0)
 VDO do_s 0 PWL(0 0 1n 0)
 RD0 de_s d0 200
@@ -70,11 +50,10 @@ RD13 do_s d13 200
 RD14 de_s d14 200
 RD15 do_s d15 200
 
-* CE = (the program's CE and READY at the last falling edge of CLK) or the
-* forced CE, which is passed straight through. Bridges at vdd/2 with 1 ps;
-* both CE programs lead by 50 ps so that CE at the pin is valid about 1 ns
-* before the edge after the 100 ps ramp (2 or 3 ps of bridge and gates on
-* the way).
+* host's READY gate, in the bench and not in the IP: the program's CE
+* passes only where READY was 1 at the last falling edge, and a forced
+* access goes past it. Both CE programs lead by 50 ps, so CE is valid 1 ns
+* before the edge at the pin
 VCEP cep 0 PWL(0 0 1n 0)
 VFC fc 0 PWL(0 0 1n 0)
 Ahin [clk ready cep fc] [clk_h ready_h cep_h fc_h] host_adc
@@ -115,9 +94,7 @@ Xl15 q15 vddl 0 qload
 set wr_singlescale
 set wr_vecnames
 let vd = $&vdd_c
-* Rising edge k at k x 10 ns (CLK high for the first half of each cycle).
-* The host's program, edge by edge (typed out in .control below); "forced"
-* is an access presented while READY = 0, which the macro must ignore:
+* program by rising edge k at k x 10 ns; forced: presented while READY = 0
 *   RST_N low to 4 ns; edge 1 raises READY
 *   2-17     write the checkerboard, word w = 0x5555 (w even), 0xAAAA (w odd)
 *   18       read word 14 (0x5555): Q holds the complement of word 15
@@ -141,9 +118,8 @@ let vd = $&vdd_c
 *   151-152  forced read of word 12 (0x5555): Q must keep word 5's 0xAAAA
 *   152      first edge after the reset (SLEEP_REQ = 0): READY rises
 *   153      read word 12 (0x5555)
-* --- the program, one entry per edge k: op (0 idle, 1 write, 2 read), word,
-* sleep_req, fc (1: forced, CE past the READY gate), iv (1: write the
-* complement of the checkerboard)
+* one entry per edge: op (0 idle, 1 write, 2 read), word, sleep_req, fc
+* (forced: CE past the READY gate), iv (write the complement)
 let nedge = 153
 let op = vector(nedge + 1) * 0
 let wd = vector(nedge + 1) * 0
@@ -228,11 +204,9 @@ while k le 152
 end
 let op[153] = 2
 let wd[153] = 12
-* --- PWL points: at edge k a level v is reached 1 ns before the edge and
-* left 0.3 ns after it for its opposite; v < 0 keeps the level (idle edge).
-* A ramp is written only where the level changes. The forced CE is 1 at a
-* forced edge and keeps its level (0) elsewhere, so CE at the pin is the
-* program's CE except at the forced edges.
+* PWL points: a level is valid 1 ns before its edge and turns to its
+* opposite 0.3 ns after it; v < 0 keeps the level. Points only where a
+* level changes, because each PWL corner is a breakpoint
 let npt = 2 * (1 + 4 * nedge)
 foreach s cep fc slp we a0 a1 a2 a3 de do
   let p_$s = vector(npt) * 0
@@ -321,22 +295,19 @@ alter @va2[pwl] = q_a2
 alter @va3[pwl] = q_a3
 alter @vde[pwl] = q_de
 alter @vdo[pwl] = q_do
-save v(vdd) v(clk) v(ce) v(we) v(a0) v(a1) v(a2) v(a3) v(rst_n) v(ready) v(xm.s_req)
+save v(vdd) v(clk) v(ce) v(we) v(a0) v(a1) v(a2) v(a3) v(rst_n) v(ready) v(xm.s_req) v(xm.xtop.s)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(xm.xtop.xarr.xt7_7.xc00_q) v(xm.xtop.xarr.xt7_7.xc00_qb) v(xm.xtop.xarr.xt7_7.xc01_q) v(xm.xtop.xarr.xt7_7.xc01_qb)
 + v(xm.xtop.xarr.xt7_7.xc10_q) v(xm.xtop.xarr.xt7_7.xc10_qb) v(xm.xtop.xarr.xt7_7.xc11_q) v(xm.xtop.xarr.xt7_7.xc11_qb)
 * stop after edge 153's cycle
-* logic levels and ns: the configuration's reltol (1e-4, for the pA of the
-* leak bench) would cost twice the time points; the fourth tran argument
-* lifts the step bound from the 100 ps print step to 5 ns, for the 950 ns of
-* stopped clock (every figure as with 1 ns at ss and fs, 10 % fewer points).
-* Trapezoidal integration damped by xmu 0.4: plain trap rang at the host's
-* 200 ohm input nodes in the power-up ramp and stopped the run at ss with
-* "timestep too small"
+* reltol above the configuration's 1e-4, which is set for the leak bench's
+* pA. Plain trap rang at the 200 ohm input nodes in the power-up ramp and
+* stopped at ss, so it is damped by xmu 0.4. The 5 ns step bound is for the
+* stopped clock
 option reltol=2e-3 klu method=trap xmu=0.4
 tran 100p 1540n 0 5n
 rusage all
-wrdata sleep.txt v(vdd) v(clk) v(ce) v(we) v(a0) v(a1) v(a2) v(a3) v(rst_n) v(ready) v(xm.s_req)
+wrdata sleep.txt v(vdd) v(clk) v(ce) v(we) v(a0) v(a1) v(a2) v(a3) v(rst_n) v(ready) v(xm.s_req) v(xm.xtop.s)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(xm.xtop.xarr.xt7_7.xc00_q) v(xm.xtop.xarr.xt7_7.xc00_qb) v(xm.xtop.xarr.xt7_7.xc01_q) v(xm.xtop.xarr.xt7_7.xc01_qb)
 + v(xm.xtop.xarr.xt7_7.xc10_q) v(xm.xtop.xarr.xt7_7.xc10_qb) v(xm.xtop.xarr.xt7_7.xc11_q) v(xm.xtop.xarr.xt7_7.xc11_qb)

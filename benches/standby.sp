@@ -2,12 +2,12 @@ standby: sleep current of the macro, periphery on VDD and array on VDDARRAY
 .include $ROOT/benches/inc/sram_macro.sp
 .include $ROOT/benches/inc/qload.sp
 
-* supplies of their own, power-up ramp over 2 ns as in the read bench
+* supplies, 2 ns ramp
 VDD vdd 0 PWL(0 0 2n {vdd})
 VDDA vdda 0 PWL(0 0 2n {vdd})
 VDDL vddl 0 PWL(0 0 2n {vdd})
 
-* clock: edges 1 to 5 at k x 10 ns, then held low to the end
+* clock: five edges, then stopped low
 VCLK clk_s 0 PWL(0 0 9.95n 0 10.05n {vdd} 14.95n {vdd} 15.05n 0
 + 19.95n 0 20.05n {vdd} 24.95n {vdd} 25.05n 0
 + 29.95n 0 30.05n {vdd} 34.95n {vdd} 35.05n 0
@@ -16,11 +16,11 @@ VCLK clk_s 0 PWL(0 0 9.95n 0 10.05n {vdd} 14.95n {vdd} 15.05n 0
 RCLK clk_s clk 200
 VRST rst_s 0 PWL(0 0 3.95n 0 4.05n {vdd})
 RRST rst_s rst_n 200
-* sleep request: seen at edge 3 (parked), S_REQ high from edge 4
+* sleep request, seen at edge 3
 VSLP slp_s 0 PWL(0 0 28.9n 0 29n {vdd})
 RSLP slp_s sleep_req 200
 
-* no access: CE, WE, A and D held low
+* no access
 VIN in_s 0 0
 RCE in_s ce 200
 RWE in_s we 200
@@ -69,7 +69,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vdda) v(clk) v(ready) v(xm.park) v(xm.s_req) v(xm.xtop.s) v(xm.xtop.sb) i(vdd) i(vdda)
 
-* lumped write-bitline loads: current into the VDDARRAY end of each stack
+* VDDARRAY current of the lumped write-bitline loads
 foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13
   foreach line wbl wblb
     foreach dev a s
@@ -78,10 +78,9 @@ foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13
   end
 end
 
-* reltol 1e-3 gives the same currents as 1e-4 with abstol 1e-14 (doc/standby.rst).
-* 400 us of sleep: the inner nodes of the off stacks discharge through
-* leakage alone, and at tt, 27 C the lumped loads settle only after about
-* 150 us. The 1 us step bound matters once the clock has stopped
+* Run 400 us of sleep, because the off stacks' inner nodes discharge through
+* leakage alone and the lumped loads settle only after about 150 us at tt.
+* reltol 1e-3 gives the same currents as 1e-4 with abstol 1e-14.
 option reltol=1e-3 klu method=trap
 tran 100p 400060n 0 1u
 rusage

@@ -1,6 +1,5 @@
 tile: the ss_tile alone, written in both states, kept through 1 us of sleep and read back
-* the periphery around the tile is the macro's own; this configuration lists
-* ss_tile alone, so the deck includes the rest
+* the configuration lists ss_tile alone, so the deck includes the periphery
 .include $ROOT/cells/wl_driver.sp
 .include $ROOT/cells/sleep_buffer.sp
 .include $ROOT/cells/precharge.sp
@@ -10,14 +9,10 @@ tile: the ss_tile alone, written in both states, kept through 1 us of sleep and 
 VDD vdd 0 {vdd}
 VDDL vddl 0 {vdd}
 
-* schedule, edges every 10 ns: PCH_N rises 0.3 ns after an edge and falls
-* 6.5 ns after it; ROW with WEN or REN high from 0.5 to 5.5 ns
-*   pattern A (cell r,c holds 1 where r = c):
-*     10 write row 0, 20 write row 1, 30 read row 0, 40 read row 1,
-*     50.3 PARK, 60.3 S_REQ, 1070.3 wake (S_REQ and PARK low),
-*     1080 read row 0, 1090 read row 1
-*   pattern B, the complement: the same 1100 ns later
-* Every PWL point is a change of level, so the sleep is free of breakpoints.
+* rows and enables, edges every 10 ns
+* pattern A (1 where r = c): write rows 0 and 1, read them, park at 50.3 ns,
+* sleep at 60.3 ns, wake at 1070.3 ns, read again; pattern B, the
+* complement, 1100 ns later
 
 VROW0 row0_d 0 PWL(0 0 10.45n 0 10.55n {vdd} 15.45n {vdd} 15.55n 0
 + 30.45n 0 30.55n {vdd} 35.45n {vdd} 35.55n 0 1080.45n 0 1080.55n {vdd} 1085.45n {vdd} 1085.55n 0
@@ -37,7 +32,7 @@ VREN ren_d 0 PWL(0 0 30.45n 0 30.55n {vdd} 35.45n {vdd} 35.55n 0 40.45n 0 40.55n
 + 1130.45n 0 1130.55n {vdd} 1135.45n {vdd} 1135.55n 0 1140.45n 0 1140.55n {vdd} 1145.45n {vdd} 1145.55n 0
 + 2180.45n 0 2180.55n {vdd} 2185.45n {vdd} 2185.55n 0 2190.45n 0 2190.55n {vdd} 2195.45n {vdd} 2195.55n 0)
 RREN ren_d ren 200
-* PCH_N stays high while parked, and falls in the wake cycle's low phase
+* PCH_N high while parked
 VPCH pch_d 0 PWL(0 0 10.25n 0 10.35n {vdd} 16.45n {vdd} 16.55n 0 20.25n 0 20.35n {vdd} 26.45n {vdd} 26.55n 0
 + 30.25n 0 30.35n {vdd} 36.45n {vdd} 36.55n 0 40.25n 0 40.35n {vdd} 46.45n {vdd} 46.55n 0
 + 50.25n 0 50.35n {vdd} 1075.25n {vdd} 1075.35n 0
@@ -54,8 +49,7 @@ VSREQ sreq_d 0 PWL(0 0 60.25n 0 60.35n {vdd} 1070.25n {vdd} 1070.35n 0
 + 1160.25n 0 1160.35n {vdd} 2170.25n {vdd} 2170.35n 0)
 RSREQ sreq_d s_req 200
 
-* write data D0, D1 as the write drivers' latches hold it, from a write's
-* edge to the next write: row 0 of A, row 1 of A, then row 1 of B
+* write data as the write drivers' latches hold it
 VD0 d0_d 0 PWL(0 {vdd} 20.25n {vdd} 20.35n 0 1120.25n 0 1120.35n {vdd})
 RD0 d0_d d0 200
 VM0 m0_d 0 PWL(0 0 20.25n 0 20.35n {vdd} 1120.25n {vdd} 1120.35n 0)
@@ -65,8 +59,7 @@ RD1 d1_d d1 200
 VM1 m1_d 0 PWL(0 {vdd} 20.25n {vdd} 20.35n 0 1120.25n 0 1120.35n {vdd})
 RM1 m1_d m1 200
 
-* write drivers' bitline stage: WBL = NOR(M, PARK), WBLB = NOR(D, PARK), the
-* devices of cells/write_driver.sp
+* bitline stage of cells/write_driver.sp
 .subckt blnor IN PARK BL VDD VSS
 XMP1 b1 PARK VDD VDD sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.1p ps=2.68u pd=1.2u
 XMP2 BL IN b1 VDD sg13_lv_pmos w=1.0u l=0.13u as=0.1p ad=0.34p ps=1.2u pd=2.68u
@@ -78,8 +71,7 @@ XWDB0 d0 park wblb0 vdd 0 blnor
 XWD1 m1 park wbl1 vdd 0 blnor
 XWDB1 d1 park wblb1 vdd 0 blnor
 
-* wordline drivers and the wordline loads of the other 14 columns (their
-* gates and 70 um of wire, as cells/array.sp estimates them)
+* wordline drivers, loads of the other 14 columns
 XWL0 row0 wen ren wwl0 rwl0 vdd 0 wl_driver
 XWL1 row1 wen ren wwl1 rwl1 vdd 0 wl_driver
 XLW0 0 wwl0 0 0 sg13_lv_nmos w=16.8u l=0.13u as=5.712p ad=5.712p ps=34.28u pd=34.28u
@@ -93,8 +85,7 @@ XCW1 wwl1 0 cparasitic c=14f
 XCR1 rwl1 0 cparasitic c=14f
 XCK1 wwl1 rwl1 cparasitic c=3.5f
 
-* sleep buffer with the sleep gates and wire of the other 252 cells, so S
-* and SB move at the macro's edge rate
+* sleep buffer, loads of the other 252 cells
 XSB s_req s sb vdd 0 sleep_buffer
 XLS vdd s vdd vdd sg13_lv_pmos w=75.6u l=1.0u as=25.7p ad=25.7p ps=151.9u pd=151.9u
 XLSB 0 sb 0 0 sg13_lv_nmos w=226.8u l=0.13u as=77.1p ad=77.1p ps=454.3u pd=454.3u
@@ -104,8 +95,7 @@ XCSS s sb cparasitic c=55f
 
 XT wbl0 rbl0 wblb0 wbl1 rbl1 wblb1 wwl0 rwl0 wwl1 rwl1 s sb vdd 0 ss_tile
 
-* the rest of each column: 14 read ports as one lumped device, 98 um of
-* wire and its coupling to the column's own write bitlines
+* rest of each column
 XLRB0 rbl0 0 0 0 sg13_lv_nmos w=4.2u l=0.13u as=1.428p ad=1.428p ps=9.08u pd=9.08u
 XCRB0 rbl0 0 cparasitic c=19.6f
 XCWB0 wbl0 0 cparasitic c=19.6f
@@ -120,7 +110,7 @@ XCWBB1 wblb1 0 cparasitic c=19.6f
 XKA1 rbl1 wbl1 cparasitic c=4.9f
 XKB1 rbl1 wblb1 cparasitic c=4.9f
 
-* column periphery and the next stage on Q
+* column periphery
 XPC0 pch_n park rbl0 vdd 0 precharge
 XRS0 rbl0 ren q0 vdd 0 read_sense
 XQL0 q0 vddl 0 qload
@@ -131,8 +121,8 @@ XQL1 q1 vddl 0 qload
 .control
 option reltol=1e-3 klu method=trap
 save v(vdd) v(ren) v(s) v(q0) v(q1)
-* a 10 ns bound on the step for the quiet sleep; every active edge is a
-* PWL corner, where ngspice cuts the step anyway
+* Bound the step at 10 ns for the quiet sleep. Every PWL point is a change
+* of level, so the sleep has no breakpoints and the active edges still cut the step.
 tran 100p 2200n 0 10n
 rusage
 set wr_singlescale

@@ -1,20 +1,9 @@
-* row_dec: row decoder of the sram16x16 macro. Hand-written SPICE, sg13_lv only.
-*
-* Two 2-to-4 NAND2 predecoders with local complements, on AL1:AL0 (active-low
-* lines PL0..PL3) and AL3:AL2 (PH0..PH3), and one NOR3 per row:
-*   ROWk = NOR3(PL[k mod 4], PH[k div 4], ENB) = 1 for k = 4*AL[3:2] + AL[1:0]
-*   while ENB = 0.
-* ENB (from ctl) rises before the input latches reopen (ctl holds them shut
-* until ENB is high), so a new address reaches the NOR3s only when every row
-* is already disabled.
-* Junctions: contacted diffusion W x 0.34 um; diffusion shared inside a stack
-* W x 0.2 um, half to each device (area W*0.1u, perimeter W+0.2u each).
+* row_dec: row decoder of the sram16x16 macro
 .subckt row_dec AL0 AL1 AL2 AL3 ENB ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7
 + ROW8 ROW9 ROW10 ROW11 ROW12 ROW13 ROW14 ROW15 VDD VSS
 
-* ---- input gates: ALkB = !ALk (input inverter), ALkT = ALk (second inverter) --
-* each drives two predecoder NAND2 inputs (1.6 um of gate each) and, for ALkB,
-* the second inverter: W 0.3/0.6 keeps the AL load on ctl at one inverter
+* address inverters, ALkB and ALkT
+* W 0.3/0.6: one inverter's load on ctl
 XMN1 A0B AL0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMP1 A0B AL0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMN2 A0T A0B VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -32,9 +21,8 @@ XMP7 A3B AL3 VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd
 XMN8 A3T A3B VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMP8 A3T A3B VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* ---- predecoder AL1:AL0 -> PL0..PL3 (low when selected) ----------------------
-* NAND2s: each line drives 4 NOR3 inputs (1.5 um of gate each) and 112 um of
-* wire along the decoder, about 30 fF; NMOS W 0.8 stacked, PMOS W 0.8
+* predecoder AL1:AL0, PL0..PL3 low when selected
+* about 30 fF each: 4 NOR3 inputs and 112 um of wire
 * PL0 = NAND(A1B, A0B)
 XMN10 PL0 A0B pl0m VSS sg13_lv_nmos w=0.8u l=0.13u as=0.08p ad=0.272p ps=1.0u pd=2.28u
 XMN11 pl0m A1B VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.08p ps=2.28u pd=1.0u
@@ -56,7 +44,7 @@ XMN17 pl3m A1T VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.08p ps=2.28u p
 XMP16 PL3 A0T VDD VDD sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMP17 PL3 A1T VDD VDD sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
-* ---- predecoder AL3:AL2 -> PH0..PH3 (same sizes) -----------------------------
+* predecoder AL3:AL2
 * PH0 = NAND(A3B, A2B)
 XMN20 PH0 A2B ph0m VSS sg13_lv_nmos w=0.8u l=0.13u as=0.08p ad=0.272p ps=1.0u pd=2.28u
 XMN21 ph0m A3B VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.08p ps=2.28u pd=1.0u
@@ -78,11 +66,10 @@ XMN27 ph3m A3T VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.08p ps=2.28u p
 XMP26 PH3 A2T VDD VDD sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMP27 PH3 A3T VDD VDD sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
-* ---- row NOR3s: ROWk = NOR3(PH, PL, ENB) ------------------------------------------
-* ROW drives the two NAND2 inputs of its wl_driver (about 3 fF) and 10 um of
-* wire. PMOS stack of three, W 1.2 each (as one W 0.4 device), PH at the rail,
-* ENB next to the output: ENB falls last and finds the inner nodes at VDD.
-* NMOS W 0.3 each: ENB's pulls the row down at the falling edge.
+* rows, ROWk = NOR3(PH, PL, ENB)
+* ENB rises before ctl reopens the address latches, so a new address never
+* reaches a row that is still enabled.
+* ENB next to the output: it falls last and finds the inner nodes at VDD
 * ROW0: PH0, PL0
 XMP30 r0a PH0 VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.12p ps=3.08u pd=1.4u
 XMP31 r0b PL0 r0a VDD sg13_lv_pmos w=1.2u l=0.13u as=0.12p ad=0.12p ps=1.4u pd=1.4u

@@ -161,3 +161,18 @@ Simulation cost, second stage
     machine moves the total by several percent. Not mended further: the
     cuts left (the write driver's latch feedback, a shared REN inverter)
     come to under 4 % (README, CPU time).
+15. **Looser step control for the whole-macro decks stops them.** Three
+    attempts on the march deck at ss, 0.9 V, to make room for the model
+    and flow benches (scratch copies of the tree, runs XT, RT3, XT2, CB).
+    ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE
+    device is present (the sequencer's d_cosim), so ``set xtrtol=7`` gives
+    back the default of the analog-only decks: the march stopped with
+    "timestep too small" at 126 ns (ss) and 186 ns (tt). reltol 3e-3 alone
+    and ``xtrtol=2`` alone each ran through with 8 % fewer Newton
+    iterations (35,706 and 35,847 against 38,901 in R7) and the same
+    figures (written '1' least 0.8698 and 0.8699 V against 0.8697 V); both
+    together stopped the march at 650 ns and the sleep bench at 1.44 us.
+    Cause: the damped trapezoidal steps on the stiff input nodes (item 11)
+    have little margin, and a looser truncation bound lets a step grow
+    until Newton fails. Not taken: an 8 % cut that sits this close to a
+    stopped run at one corner is no cut for every corner and crossing.

@@ -1,33 +1,4 @@
-"""Sleep leakage per bit of ss_bitcell against ref_6t: the post of benches/leak.sp.
-
-The deck writes leak.txt (ngspice wrdata, one time column, vector names in its
-first line) into the run folder ($SIGNOFF_DIR): the branch current of every
-source of four copies (ss1, ss0: ss_bitcell with q = 1, 0; rf1, rf0: ref_6t),
-the storage nodes, and the PSP operating-point currents ige, ide, ise of each
-device. Each quantity is taken as its time-weighted mean over the second half
-of the record, after the state has settled.
-
-Per-bit leakage of a copy is the current delivered by its sources above
-ground (VDD, and S for ss_bitcell); the currents that leave into the held-low
-lines (SB, wordlines, bitlines) and into VSS are printed beside it and never
-added again (DR-5). The per-bit figure of a cell is the mean over both stored
-states, and ratio = ss_bitcell / ref_6t.
-
-The record also holds one ss_tile (copy tag tile), which signoff simulates as
-its extraction, its four cells in a checkerboard: tile_bit_pa is a quarter of
-what its VDD and S deliver, printed beside ss_bit_pa, with the tile's held-low
-lines and VSS apart as for the other copies. Its storage nodes are read under
-the schematic's name (xtile.xc00.q) or the extraction's (xtile.xc00_q).
-
-ngspice's branch current i(V) flows into the source's + terminal, so a source
-delivers -i(V) and a held-low line takes +i(V). PSP reports the terminal
-currents of a PMOS with the sign of its type flipped: the current into a
-terminal is +ixe for an NMOS and -ixe for a PMOS.
-
-A missing file or column, a garbled line, a record with no time span, a stored
-state that was lost, or a per-bit current that is not positive ends with a
-non-zero exit and no figure.
-"""
+"""Sleep leakage per bit of ss_bitcell against ref_6t, the post of benches/leak.sp."""
 
 import os
 import sys
@@ -38,27 +9,27 @@ from measure import wave
 
 FILE = "leak.txt"
 
-# copy tag in the deck -> (cell, name of the state in the figures)
+# copy tag -> (cell, state)
 COPIES = {
     "ss1": ("ss", "ss_q1"),
     "ss0": ("ss", "ss_q0"),
     "rf1": ("ref", "ref_q1"),
     "rf0": ("ref", "ref_q0"),
 }
-# lines of each cell, by the name of their source v<line>_<copy>
+# lines by source name v<line>_<copy>
 SUPPLIES = {"ss": ("dd", "s"), "ref": ("dd",)}
 HELD_LOW = {"ss": ("sb", "wwl", "rwl", "wbl", "wblb", "rbl"), "ref": ("wl", "bl", "blb")}
 RAIL = "ss"  # the VSS source of each copy
 SHOW = {"dd": "vdd", "ss": "vss"}  # names of the rails in the figures
 
-# the drawn tile: lines of its own, and the state each cell holds
+# drawn tile, checkerboard
 TILE = "tile"
 SUPPLIES[TILE] = ("dd", "s")
 HELD_LOW[TILE] = ("sb", "wwl0", "rwl0", "wwl1", "rwl1",
                   "wbl0", "rbl0", "wblb0", "wbl1", "rbl1", "wblb1")
 TILE_STATES = {"xc00": 1, "xc01": 0, "xc10": 0, "xc11": 1}
 
-# devices (instance path inside the cell) and their type
+# devices by instance path
 DEVICES = {
     "ss": [(h + "." + d, "pmos") for h in ("xa", "xb") for d in ("xp1", "xp2", "xp3")]
     + [(h + "." + d, "nmos") for h in ("xa", "xb")
@@ -69,10 +40,7 @@ DEVICES = {
 }
 TERMINALS = ("ige", "ide", "ise")
 
-# stacks: name -> [(device, terminal, sign), ...], the current through the
-# stack at its end, summed over the devices that meet there: from VDD into a
-# pull-up, out of a pull-down into VSS, out of an access stack into its
-# bitline, out of the read port into RBL and into VSS
+# current through each stack at its rail or line end
 STACKS = {
     "ss": {
         "xa_pu": [("xa.xp1", "ise", +1)], "xa_pd": [("xa.xn3", "ise", -1)],
@@ -139,7 +107,10 @@ def source(cols, line, copy):
 
 
 def device_current(cols, copy, dev, kind, term):
-    """Mean current into terminal term (ige, ide, ise) of a device, sign made physical."""
+    """Mean current into terminal term (ige, ide, ise) of a device.
+
+    PSP reports a PMOS's terminal currents with the sign flipped.
+    """
     name = f"@n.x{copy}.{dev}.nsg13_lv_{kind}[{term}]"
     sign = -1.0 if kind == "pmos" else 1.0
     return sign * window_mean(cols["time"], column(cols, name))
@@ -211,6 +182,10 @@ def device_table(cols, copy, stacks=None):
 
 def figures(cols, stacks=None):
     """All figures, as an ordered list of (name, value): pA, and the ratio.
+
+    A bit's leakage is what VDD and S deliver, mean over both states. What
+    leaves into the held-low lines and VSS is printed beside it and never
+    added again (DR-5). The tile's figure is a quarter of its own.
 
     stacks: {cell: map like STACKS[cell]} for cells drawn otherwise.
     """

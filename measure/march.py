@@ -1,18 +1,4 @@
-"""March bench measure: bits read back wrong over the checkerboard and its
-inverse, on the real cells of the simulated array.
-
-Reads march.txt in the run folder (time, v(vdd), v(q0)..v(q15)). Each read of
-measure/program.march() is sampled SAMPLE ns after its rising edge, after the
-output latch closed at the falling edge, so a read that misses the 5 ns high
-phase shows as wrong data. Prints errors and bits_checked.
-
-DR-3: the record also holds the stored nodes (q and qb) of the four real
-cells of tile 7_7 (words 14 and 15, bits 14 and 15). After each write to one
-of these words, the node that holds the written '1' must stay high while the
-write wordline closes at the falling edge and the inputs change; the least
-voltage of that node from the falling edge to the next rising edge, over
-every such write, is printed as written_one_min_v.
-"""
+"""Bits read back wrong by the march bench, and the written '1' after a write (DR-3)."""
 import sys
 
 from measure import logic, program as P, wave
@@ -37,14 +23,14 @@ def errors(rec, cycles=None):
     return wrong, checked
 
 
-# (word, bit) -> the instance of that real cell in the array netlist (tile 7_7:
-# cell rc = row 14 + r, column 14 + c)
+# (word, bit) -> real cell of tile 7_7
 PROBED = {(14 + r, 14 + c): f"xm.xtop.xarr.xt7_7.xc{r}{c}" for r in (0, 1) for c in (0, 1)}
 
 
 def written_one_min(rec, cycles=None):
     """Least voltage of the written '1' node of each probed cell, from the
-    falling edge of each write to its word until the next rising edge."""
+    falling edge of each write to its word until the next rising edge, while
+    the wordline closes and the inputs change."""
     cycles = P.march() if cycles is None else cycles
     low = None
     for k, c in P.cycle_edges(cycles):

@@ -1,11 +1,4 @@
-"""Access programs of the whole-macro benches (march, read) and their
-expected read data.
-
-One module holds each program, so that the stimulus generator
-(tools/gen_stimulus.py) and the measures (measure/march.py, measure/read.py)
-read the same sequence. Times are in ns. CLK rises (50 %) at k * PERIOD for
-k >= 1 and falls at k * PERIOD + PERIOD / 2.
-"""
+"""Access programs of the whole-macro benches and their expected read data."""
 from dataclasses import dataclass
 
 PERIOD = 10.0        # ns, 100 MHz at every corner
@@ -17,7 +10,7 @@ FIRST_ACCESS_EDGE = 2   # edge 10 ns raises READY, so edge 20 ns is the first le
 
 WORDS = 16
 BITS = 16
-# Real cells of the array: all bits of words 14 and 15, bits 14 and 15 of every word.
+# real cells: words 14 and 15, bits 14 and 15
 REAL_ROWS = (14, 15)
 REAL_COLS = (14, 15)
 

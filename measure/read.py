@@ -1,19 +1,4 @@
-"""Read bench measure: access time, energy per read and errors of the far
-word at its slowest data (measure/program.read()).
-
-Reads read.txt in the run folder: time, v(vdd), v(clk) (the CLK pin),
-v(q0)..v(q15) and i(vdd) (the macro's own supply source; the bench's loads
-and host have sources of their own). The measured read is the program's last
-access; the read before it left every Q bit at the opposite value.
-
-  access_ns   from CLK's rising edge (50 %) at the pin to the last Q bit
-              crossing 50 % towards its new value; printed only if every bit
-              crossed and reads right
-  margin_ns   from that last Q crossing to CLK's falling edge, which closes the
-              output latch (DR-8)
-  energy_pj   energy drawn from VDD over that read's whole cycle
-  errors      bits wrong over both reads, sampled SAMPLE ns after each edge
-"""
+"""Access time, margin, energy and errors of the read bench."""
 import sys
 
 from measure import logic, program as P, wave
@@ -22,6 +7,12 @@ SAMPLE = 9.5   # ns after the edge
 
 
 def measure(rec, cycles=None):
+    """Figures of the program's last read, which changes every Q bit.
+
+    access_ns runs from CLK's rise at the pin to the last Q bit's crossing,
+    margin_ns from there to CLK's fall, which closes the output latch (DR-8).
+    Both are left out unless every bit crossed and reads right.
+    """
     cycles = P.read() if cycles is None else cycles
     vdd = logic.supply(rec)
     reads = [(k, c) for k, c in P.cycle_edges(cycles) if c.op == "R"]
@@ -55,7 +46,7 @@ def measure(rec, cycles=None):
     if last is not None and wrong == 0:
         out["access_ns"] = (last - t_edge) * 1e9
         out["margin_ns"] = (t_fall - last) * 1e9
-    # energy over the measured read's cycle, from the edge to the next edge
+    # energy from the macro's own supply over the read's cycle
     charge = -rec.integral("i(vdd)", t_edge, t_edge + P.PERIOD * 1e-9)
     out["energy_pj"] = charge * vdd * 1e12
     return out

@@ -1,52 +1,4 @@
-"""Sleep bench measure: retention over 1 us of sleep, wake to the first read,
-the reads after a reset in the middle of a sleep, and accesses presented
-while READY = 0 (DR-1, DR-2, DR-6, DR-11).
-
-Reads sleep.txt in the run folder, written by benches/sleep.sp: time, v(vdd),
-the pins v(clk) v(ce) v(we) v(a0)..v(a3) v(rst_n) v(ready), the sequencer's
-S_REQ (the one column whose name ends in s_req), v(q0)..v(q15), and any
-stored nodes of the array (names ending in .q) or .qb), or _q) and _qb)
-where the tile is extracted). The accesses are
-read off the pins at each rising edge of CLK (CE, WE, A and READY are valid
-there): an access is legal where READY is high at its edge and blocked
-where READY is low. A read that the host held back (it gates its CE with
-READY) is missing, never assumed. The array holds a checkerboard, which no
-legal access rewrites.
-
-Sleeps are the intervals where S_REQ is above vdd/2; the bench sleeps four
-times. The first sleep must last 1 us or more; the second is ended by an
-RST_N pulse inside it. Blocked accesses come in runs on consecutive edges
-(same operation and address); the last edge of each run must be the edge
-after which READY rises, either a wake edge (S_REQ high there) or the first
-edge after a reset (RST_N released in the cycle before it). There must be
-exactly four runs: a read and a write at a wake edge, a read and a write at
-the first edge after a reset.
-
-Figures:
-  errors        real bits read wrong after the first sleep: the legal reads
-                between the wake and the second sleep (WAKE_WORDS, first read
-                included); an expected read that did not happen counts all
-                its real bits
-  wake_ns       S_REQ falling through vdd/2 (the sequencer's release of S) to
-                the last Q bit crossing vdd/2 on the first legal read after
-                it; printed only if that read is word 15, every bit changed
-                and every bit is right
-  reset_errors  real bits read wrong by the legal reads between the release
-                of the reset in the second sleep and the third sleep
-                (RESET_WORDS), counted as errors
-  blocked_errors
-                for each blocked read run, the Q bits (all 16) that crossed
-                vdd/2 or differ in level between BEFORE ns before its first
-                edge and SAMPLE ns after its last edge; for each blocked
-                write run, the real bits read wrong by the next legal read
-                of its word (all its real bits if there is none)
-  sleep_ns      length of the first sleep (S_REQ high)
-  wake_q1_min_v, wake_q0_max_v
-                lowest stored '1' and highest stored '0' of the probed cells
-                from the release of S to WAKE_WINDOW ns after it (DR-11)
-Exits non-zero, printing nothing, when the record is missing, garbled or
-lacks an event the figures rest on.
-"""
+"""Retention, wake, reset and blocked-access figures of the sleep bench (DR-1, DR-2, DR-6, DR-11)."""
 import sys
 
 from measure import logic, program as P, wave
@@ -232,7 +184,13 @@ def blocked_runs(rec, vdd, acc):
 
 
 def blocked_errors(rec, vdd, acc):
-    """Bits changed by the blocked accesses (see the module's docstring)."""
+    """Bits changed by the blocked accesses.
+
+    A blocked read counts every Q bit that crossed or changed level from
+    BEFORE ns before its run to SAMPLE ns after it. A blocked write counts
+    the real bits that the next legal read of its word gets wrong, or all of
+    them if there is none.
+    """
     vh = vdd / 2
     wrong = 0
     for op, addr, t0, t1, _ in blocked_runs(rec, vdd, acc):
@@ -256,7 +214,13 @@ def blocked_errors(rec, vdd, acc):
 
 def figures(rec):
     """The bench's figures as an ordered dict; WaveError when an event the
-    figures rest on is missing."""
+    figures rest on is missing.
+
+    The first sleep must last 1 us and the second holds an RST_N pulse.
+    errors counts the reads between the wake and the second sleep,
+    reset_errors those between the reset's release and the third sleep.
+    The array holds a checkerboard, which no legal access rewrites.
+    """
     vdd = logic.supply(rec)
     vh = vdd / 2
     acc = accesses(rec, vdd)

@@ -1,23 +1,4 @@
-"""Hold static noise margin from two voltage transfer curves: the post of benches/snm.sp.
-
-The deck writes snm.txt (ngspice wrdata, vector names in the first line) into
-the run folder ($SIGNOFF_DIR): the DC sweep of the broken loop, with the input
-and output of half A (v(ina) -> v(qa), qb -> q in the cell) and of half B
-(v(inb) -> v(qb), q -> qb).
-
-The butterfly is curve A, q = fA(qb), and curve B, qb = fB(q), drawn in the
-same (qb, q) plane. A square inside a lobe has two opposite corners on the two
-curves, on a line of slope +1. In axes turned by 45 degrees,
-u = (x - y)/sqrt(2) along the squares' other diagonal and v = (x + y)/sqrt(2)
-along this one, the gap dv(u) between the curves is that corner-to-corner
-diagonal, and the square's side is dv/sqrt(2). Each lobe's margin is its
-largest side; the hold SNM is the smaller lobe's, printed in mV as
-hold_sleep_mv. A lobe that has closed gives a negative side, so a cell with a
-single stable state prints a negative margin.
-
-A missing file or column, a garbled line, or a curve that does not go from
-high to low across the sweep ends with a non-zero exit and no figure.
-"""
+"""Hold static noise margin in sleep, the post of benches/snm.sp."""
 
 import os
 import sys
@@ -57,7 +38,11 @@ def check_vtc(vin, vout, label):
 
 
 def rotated(x, y):
-    """A curve of points (x, y) as v(u) in axes turned by 45 degrees, u increasing."""
+    """A curve of points (x, y) as v(u) in axes turned by 45 degrees, u increasing.
+
+    A square in a lobe has opposite corners on the two curves, on a line of
+    slope +1, so the gap in v between the curves is its diagonal.
+    """
     u = (x - y) / np.sqrt(2.0)
     v = (x + y) / np.sqrt(2.0)
     order = np.argsort(u, kind="stable")

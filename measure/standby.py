@@ -1,12 +1,4 @@
-"""Standby bench post (benches/standby.sp) and the check of the array's sleep
-current against its make-up (python3 -m measure.standby makeup STANDBY_LOG
-LEAK_LOG, doc/standby.rst).
-
-The post prints periphery_sleep_na (VDD), array_sleep_na (VDDARRAY),
-lumped_na (the 28 lumped write-bitline stacks, from their devices' drain
-currents at VDDARRAY), lumped_stack_pa and drift_pct, each a time-weighted
-mean over the end of the record, where the macro must be asleep.
-"""
+"""Standby bench post, and the check of the array's sleep current against its make-up."""
 import re
 import sys
 

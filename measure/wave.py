@@ -1,10 +1,4 @@
-"""Reading of ngspice `wrdata` records and the few waveform operations the
-measures share: value at a time, and threshold crossings.
-
-A record is written with `set wr_singlescale` and `set wr_vecnames`: a header
-line of vector names (the first is time) and one line of numbers per time
-point. Anything else is refused with WaveError, never read as zero.
-"""
+"""ngspice wrdata records and the waveform operations the measures share."""
 import math
 import os
 import sys
@@ -84,7 +78,11 @@ class Record:
 
 def table(path):
     """(names, rows) of a wrdata file: the header's vector names and a float
-    array with one row per line; WaveError if missing, empty or garbled."""
+    array with one row per line; WaveError if missing, empty or garbled.
+
+    The deck writes with wr_singlescale and wr_vecnames; anything else is
+    refused, never read as zero.
+    """
     p = Path(path)
     if not p.is_file():
         raise WaveError(f"{p}: missing")

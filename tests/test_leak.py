@@ -27,11 +27,9 @@ def variant(tmp_path, drop=(), change=None):
     return write(tmp_path / "leak.txt", [names[j] for j in keep], [data[:, j] for j in keep])
 
 
-# ---- DR-5: a resistor from VDD to a bitline in place of each cell -----------
-# leak_tile_resistor_a: ss copies 1 G (WBL for q = 1, WBLB for q = 0), ref
-# copies 4 G (BL, BLB); leak_tile_resistor_b: the resistors swapped and the
-# columns in the reverse order. Written by tests/cases/leak_tile_resistor.sp
-# with ngspice.
+# DR-5: a resistor from VDD to a bitline in place of each cell
+# a: ss copies 1 G, ref copies 4 G; b: swapped, columns reversed
+# (tests/cases/leak_tile_resistor.sp)
 
 @pytest.mark.parametrize("case, r_ss, r_ref", [
     ("leak_tile_resistor_a.txt", 1e9, 4e9),
@@ -64,7 +62,7 @@ def test_resistor_bitline_printed_beside_not_added(case, r_ss):
         assert f[f"{state}_pa"] == pytest.approx(f[f"{state}_delivered_vdd_pa"], rel=1e-4)
 
 
-# ---- the tile: 1/4 of what VDD and S deliver (DR-5) -------------------------
+# the tile: 1/4 of what VDD and S deliver (DR-5)
 # a: 2 G from VDD to WBL0 and 8 G from S to SB; b: 8 G and 1 G, columns reversed
 
 @pytest.mark.parametrize("case, r_dd, r_s", [
@@ -99,7 +97,7 @@ def test_tile_node_by_either_name(tmp_path):
     assert dict(leak.figures(leak.read_record(path)))["tile_bit_pa"] == pytest.approx(206.25, rel=1e-4)
 
 
-# ---- the time window ---------------------------------------------------------
+# the time window
 
 def test_window_mean_takes_second_half():
     t = np.linspace(0, 200e-9, 201)
@@ -118,7 +116,7 @@ def test_window_mean_rejects_time_not_increasing():
         leak.window_mean([0.0, 1.0, 1.0, 2.0], [1, 1, 1, 1])
 
 
-# ---- a real record: ff, 1.32 V, 85 C, tile extracted (thinned to 7 rows) -----
+# a real record: ff, 1.32 V, 85 C, tile extracted (thinned to 7 rows)
 
 def test_record_balances_and_signs():
     f = figs(RECORD)
@@ -152,7 +150,7 @@ def test_record_tile_checkerboard():
     assert f["tile_bit_pa"] == pytest.approx(493.93, rel=1e-3)
 
 
-# ---- inputs that must fail ---------------------------------------------------
+# inputs that must fail
 
 @pytest.mark.parametrize("case", [
     "leak_garbled.txt",       # a field that is not a number

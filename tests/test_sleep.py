@@ -1,5 +1,4 @@
-"""Tests of the sleep measure (measure/sleep.py) on synthetic records of the
-sleep bench's schedule (benches/sleep.sp), with known answers."""
+"""Tests of the sleep measure (measure/sleep.py) on the sleep bench's schedule."""
 import os
 import shutil
 import subprocess
@@ -231,7 +230,7 @@ def test_missing_s_req_fails(tmp_path):
         figures(sleep_record(tmp_path / "sleep.txt", omit={"v(s_req)"}))
 
 
-# --- accesses presented while READY = 0 ----------------------------------------
+# accesses presented while READY = 0
 
 def test_blocked_read_that_changed_q_counts_its_bits(tmp_path):
     # the wake edge's blocked read of word 13 moved three Q bits; the read of

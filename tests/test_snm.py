@@ -1,8 +1,4 @@
-"""Tests of measure/snm.py, the post of the snm bench.
-
-The records in tests/cases/snm_*.txt are closed-form curves in the bench's
-wrdata layout (v-sweep v(ina) v(qa) v(inb) v(qb)), sampled at 5 mV, 0.9 V.
-"""
+"""Tests of measure/snm.py, the post of the snm bench."""
 
 from pathlib import Path
 
@@ -11,6 +7,7 @@ import pytest
 
 from measure import snm
 
+# snm_*.txt: closed-form curves sampled at 5 mV, 0.9 V
 CASES = Path(__file__).parent / "cases"
 
 
@@ -18,7 +15,7 @@ def hold(name):
     return snm.hold_snm(snm.read_record(CASES / name))
 
 
-# ---- known answers -----------------------------------------------------------
+# known answers
 # Ideal inverters: half A high up to 0.300 V and low from 0.305 V, half B high
 # up to 0.500 V and low from 0.505 V. Lobe where A lies above B: its square
 # is bounded by A's trip and by 0.9 V less B's trip, min(0.300, 0.395) plus
@@ -81,7 +78,7 @@ def test_smooth_curves_against_search():
     assert m == pytest.approx(min(b1, b2), abs=3e-3)
 
 
-# ---- inputs that must fail ---------------------------------------------------
+# inputs that must fail
 
 @pytest.mark.parametrize("case", [
     "snm_garbled.txt",    # a field that is not a number

@@ -1,22 +1,4 @@
-"""DC leakage of the kit's sg13g2_inv_1 against its fast Liberty corners (DR-4).
-
-For each Liberty file of the kit's standard cells whose name says fast, runs
-benches/unit/inv1_gate.sp under a header with the models of the matching
-process corner (ff), the Liberty's voltage and temperature and the kit's
-transistor netlist of the cells, in build/inv1_gate/LIBRARY/. For each input
-state it prints the current delivered by VDD, the gate current, VDD's current
-without the gate current, and the Liberty's leakage_power of the same state
-as a current, and exits non-zero if the model's leakage (the power delivered
-by VDD and by the input, which supplies the gate current at A = 1) is not
-within TOLERANCE of the Liberty's in every state, or if anything is missing.
-
-Without gate current: at A = 0 the gate currents leave both devices into the
-input pin and come from VDD (Y and the PMOS channel are held at VDD by VDD
-alone), so they are taken off VDD's current; at A = 1 the input pin supplies
-them and none passes through VDD.
-
-Run from the project's root: python3 tools/inv1_gate.py (make inv1-gate).
-"""
+"""DC leakage of sg13g2_inv_1 against the kit's fast Liberty files (DR-4): python3 tools/inv1_gate.py"""
 import os
 import re
 import subprocess
@@ -116,7 +98,8 @@ def state_figures(values, copy, vdd):
             - get(f"@n.x{copy}.xp0.nsg13_lv_pmos[ige]"))
     if abs(gate - pin) > 0.01 * abs(pin):
         raise CheckError(f"copy {copy}: gate current {gate:g} A is not the input's {pin:g} A")
-    # a high input sits at vdd through 200 ohm; its power is v(a) x pin
+    # At A = 0 the gate current comes from VDD and leaves by the input, so it
+    # is taken off VDD's figure. At A = 1 the input supplies it, at vdd.
     v_in = vdd if copy == "1" else 0.0
     return {
         "vdd": supply,

@@ -1,25 +1,4 @@
-"""Leakage attempts on the sleepy-stack cell, outside CI (make target).
-
-Writes variant netlists of ss_half, with the committed ss_bitcell and ref_6t
-beside them, and one deck per variant (the leak bench's body, benches/leak.sp,
-under a header with the kit's models at the fast corner, 1.32 V, 85 C) under
-build/leak_sweep/VARIANT/, runs ngspice on each in turn (one process, one
-thread), reads each record with measure/leak.py, and prints a table: the
-ratio to ref_6t, the sleepy cell's per-bit current, and its paths (off stacks
-and gate currents) in the q = 1 state.
-
-Variants (doc/leakage.rst):
-  planned       cells/ss_half.sp as committed
-  pmos_L*       PMOS sleep device and partner at L (0.5, 1, 2 um ...)
-  nmos_L*       NMOS sleep devices and partners, pull-down and access, at L
-  literal       the specification's cell: every sleep device and partner long
-                (PMOS 1 um, NMOS 0.5 um)
-  rail          the other placement: each sleep device across the rail-side
-                (bitline-side for access) device, the long PMOS pair at VDD
-
-Run from the project's root: python3 tools/leak_sweep.py [--only NAME ...]
-PDK_ROOT must point at the kit; PDK is set to ihp-sg13g2 for ngspice.
-"""
+"""Leakage attempts on variants of ss_half at ff, 1.32 V, 85 C: python3 tools/leak_sweep.py [--only NAME ...]"""
 
 import argparse
 import os
@@ -39,8 +18,7 @@ KIT = "ihp-sg13g2"
 CORNER = {"process": "ff", "rc": "bcs", "vdd": 1.32, "temp": 85}
 
 
-# ---- the variant cell ----------------------------------------------------------
-
+# variant cell
 def diffusion(w, side):
     """(area m2, perimeter m) of one device's diffusion by the project's rule.
 
@@ -110,6 +88,8 @@ def stacks(place):
     return st
 
 
+# variants (doc/leakage.rst): the committed cell, each sleep pair longer,
+# the specification's all-long cell, and the sleep devices at the rail side
 VARIANTS = {"planned": None}
 for _l in (0.5, 0.7, 1.0, 1.4, 2.0):
     VARIANTS[f"pmos_L{_l:g}"] = dict(lp=_l)
@@ -119,8 +99,7 @@ VARIANTS["literal"] = dict(lp=1.0, ln=0.5, la=0.5)
 VARIANTS["rail"] = dict(lp=1.0, place="rail")
 
 
-# ---- the deck and the run ----------------------------------------------------------
-
+# deck and run
 def header(pdk_root):
     m = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / "models"
     c = CORNER

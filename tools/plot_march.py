@@ -44,6 +44,7 @@ def main(argv):
     recs = [wave.read(p) for p in argv[1:-1]]
     fig, axes = plt.subplots(2, len(recs), figsize=(4.2 * len(recs), 7), squeeze=False,
                              gridspec_kw={"height_ratios": [3, 1]})
+    reads = [k for k, c in P.cycle_edges(P.march()) if c.op == "R"]
     cmap = matplotlib.colors.ListedColormap(["red", "white", "lightgrey", "black"])
     norm = matplotlib.colors.BoundaryNorm([-1.5, -0.5, 0.25, 0.75, 1.5], cmap.N)
     for i, (path, rec) in enumerate(zip(argv[1:-1], recs)):
@@ -58,13 +59,18 @@ def main(argv):
         ax.set_title(f"{vdd:.2f} V: {wrong} of {checked} wrong", fontsize=9)
         ax = axes[1][i]
         t = rec.t * 1e9
-        for b, col in ((15, "C0"), (14, "C1")):
-            ax.plot(t, rec[f"v(q{b})"], col, lw=0.6, label=f"Q{b}")
+        # Q15 drawn 1.5 VDD above Q14: the two bits of the checkerboard
+        # always differ, so they would hide each other
+        for b, col, shift in ((15, "C0", 1.5 * vdd), (14, "C1", 0.0)):
+            ax.plot(t, rec[f"v(q{b})"] + shift, col, lw=0.6, label=f"Q{b}")
+        ax.set_yticks([0, vdd, 1.5 * vdd, 2.5 * vdd])
+        ax.set_yticklabels(["0", f"{vdd:.2f}", "0", f"{vdd:.2f}"], fontsize=7)
+        ax.set_xlim(P.edge_time(reads[0]) - 20, t[-1])
         ax.set_xlabel("time (ns)")
-        ax.set_ylabel("V")
-        ax.legend(fontsize=7, loc="upper right")
-    fig.suptitle("sram16x16 march read-back (extracted tile, schematic periphery; black 1, white 0, red wrong, grey lumped)",
-                 fontsize=9)
+        ax.set_ylabel("Q14 (V), Q15 (V)", fontsize=8)
+        ax.legend(fontsize=7, loc="upper left")
+    fig.suptitle("make march: signoff sim march, tt (extracted tile, schematic periphery)\n"
+                 "black 1, white 0, red wrong, grey lumped", fontsize=9)
     fig.tight_layout()
     fig.savefig(argv[-1], dpi=80)
     return 0

@@ -1,8 +1,4 @@
-"""Read-window search of DR-8 (make rwl-delay), outside CI.
-
-Run from the project's root:
-    python3 tools/rwl_delay.py [--config signoff/sram16x16.toml] [--step NS] [--max NS]
-"""
+"""Read-window search of DR-8, outside CI: python3 tools/rwl_delay.py [--config CONFIG] [--step NS] [--max NS]"""
 import argparse
 import re
 import subprocess
@@ -37,8 +33,7 @@ def deck_copy(late_ns):
 
 
 def run_step(late_ns, config):
-    # signoff simulates the deck copy on the configuration's netlists, so the
-    # tile is its extraction once the configuration gives it a layout
+    # the tile is extracted once the configuration gives it a layout
     deck_copy(late_ns)
     folder = OUT / f"late_{late_ns:.2f}"
     cmd = ["signoff", "sim", "-j", "1", str(config.relative_to(ROOT)), "read_path",

@@ -1,6 +1,4 @@
-* qload: the next stage on each Q output of the macro in the benches: a
-* receiving inverter (W 0.6/0.3 um, about a kit inv_1's input) and 5 fF of wire.
-* It has its own supply pin, so that its current is not counted in the macro's.
+* qload: the next stage on a Q output, on a supply of its own
 .subckt qload Q VDDL VSS
 XMP y Q VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMN y Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

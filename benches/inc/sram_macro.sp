@@ -1,9 +1,4 @@
-* sram_macro: the sram16x16 macro as a user sees it (hand-written): the
-* transistor top (cells/sram16x16.sp) joined to the sleep sequencer
-* (rtl/sleep_seq.sv, in ngspice through d_cosim: benches/inc/sleep_seq.sp).
-* The sequencer samples CE at the port, as the ctl block's input latch does,
-* and drives ACC_EN, PARK and S_REQ into the top; READY goes to the host.
-* Needs build/rtl/sleep_seq.vvp (`make rtl`).
+* sram_macro: the transistor top with the sleep sequencer, as a user sees it
 .include $ROOT/cells/sram16x16.sp
 .include sleep_seq.sp
 .subckt sram_macro CLK CE WE A0 A1 A2 A3

@@ -1,6 +1,5 @@
 inv1_gate: the kit's sg13g2_inv_1 at a Liberty corner, DC, input low and high
-* tools/inv1_gate.py writes the kit's models, .temp, {vdd} and the cell
-* library's netlist above this deck and runs it once a Liberty file.
+* run by tools/inv1_gate.py, which puts the models and the cell above this deck
 
 * input low
 VDD0 vdd0 0 {vdd}
@@ -18,8 +17,8 @@ X1 y1 a1 vdd1 vss1 sg13g2_inv_1
 
 .control
 op
-* every source's branch current, then each device's gate, drain and source
-* current (PSP flips a PMOS's signs)
+* source currents, then each device's gate, drain and source current
+* (PSP flips a PMOS's signs)
 print i(vdd0) i(vss0) i(va0) v(y0) i(vdd1) i(vss1) i(va1) v(y1)
 foreach c 0 1
   foreach t ige ide ise

@@ -1,11 +1,4 @@
-* seq_dcosim: sleep_seq through d_cosim at one corner (scratch bench).
-* A sleep entry (after a refused one, with an access at the edge), a wake,
-* a second entry with RST_N pulsed low in the sleep, and a wake from
-* parked before S was asked. Clock and inputs through 200 ohm with 100 ps
-* edges; each output loads one kit inverter (sg13g2_inv_1).
-* Rising edge k at k x 10 ns (k >= 1); inputs change 5 ns after an edge.
-* Prints each output's crossings (ns), the clock-to-output delay, and
-* seq_errors: crossings missing, extra, or off their expected edge.
+* seq_dcosim: sleep_seq through d_cosim at one corner (scratch bench)
 .include $ROOT/benches/inc/sleep_seq.sp
 
 Vdd vdd 0 {vdd}
@@ -46,9 +39,8 @@ meas tran trdy3 when v(ready)=vh fall=1
 let tco_rise_ns = (trdy1 - tclk1)*1e9
 let tco_fall_ns = (trdy3 - tclk3)*1e9
 print tco_rise_ns tco_fall_ns
-* expected crossings of vdd/2: the edge (ns) whose flop moves the output
-* (95 ns: the reset pulse's falling edge); each crossing must come 0.25 to
-* 0.45 ns after it, and there must be no other crossing.
+* expected crossings: the edge (ns) that moves each output, 95 ns being the
+* reset pulse; each must come 0.25 to 0.45 ns after it, with no other crossing
 compose e_s_req values 40 70 90 95
 compose e_park values 30 70 80 95 110 120
 compose e_acc_en values 10 30 70 80 100 110 120

@@ -1,14 +1,4 @@
-* unit_read_path: the read path of one column, from the CLK pin to Q.
-* ctl, row_dec, 16 wl_drivers, and the column under test: precharge,
-* read_sense and 16 read ports (stand-ins of the bitcell's 2T port, NMOS W 0.3
-* on RWL over NMOS W 0.15 on q; q of rows 0-14 at VDD, the keeper's worst
-* case; q of row 15 set by the bench). Every other next stage is an estimate
-* made of sg13_lv gates, and wires are the kit's cparasitic at 0.2 fF/um to
-* ground plus 0.05 fF/um to each neighbour.
-* Cycles (CLK 100 MHz, rising edges at 5.05 + 10k ns), all reads of row 15:
-*   0: q15 = 0 (sets Q = 0)   1: q15 = 1 (read 1)   2: q15 = 0 (read 0, keeper)
-*   3: q15 = 1 (read 1)       4: CE = 0 (no access, Q holds 1)
-* Inputs through 200 ohm with 100 ps edges; q15 changes in the low phases.
+* unit_read_path: the read path of one column, from the CLK pin to Q
 
 VDD vdd 0 {vdd}
 VCLK clk0 0 PULSE(0 {vdd} 5n 100p 100p 4.9n 10n)
@@ -32,7 +22,7 @@ RPARK park0 PARK 200
 VQ15 q15 0 PWL(0 0 11n 0 11.1n {vdd} 21n {vdd} 21.1n 0 31n 0 31.1n {vdd})
 
 XCTL CLK CE WE A0 A1 A2 A3 ACC_EN PARK AL0 AL1 AL2 AL3 ENB WEN WENB REN PCH_N CKI CKIB PRK vdd 0 ctl
-* ctl output wires: AL 30 um, ENB 112 um, WEN and REN 192 um, PCH_N, CKI, CKIB, WENB, PRK 80 um
+* ctl output wires
 XCAL0 AL0 0 cparasitic c=9f
 XCAL1 AL1 0 cparasitic c=9f
 XCAL2 AL2 0 cparasitic c=9f
@@ -45,15 +35,12 @@ XCCKI CKI 0 cparasitic c=24f
 XCCKIB CKIB 0 cparasitic c=24f
 XCWENB WENB 0 cparasitic c=24f
 XCPRK PRK 0 cparasitic c=24f
-* estimates: 15 more precharge PMOS gates (W 0.6) on PCH_N
+* estimated loads: the other 15 precharges
 XLPCH vdd PCH_N vdd vdd sg13_lv_pmos w=9u l=0.13u as=3.06p ad=3.06p ps=18.68u pd=18.68u
-* 15 more read_sense REN inputs (latch enables and the RENB inverter: 0.45 um
-* NMOS and 0.45 um PMOS of gate each)
+* the other 15 read_sense REN inputs
 XLRENN 0 REN 0 0 sg13_lv_nmos w=6.75u l=0.13u as=2.3p ad=2.3p ps=14.18u pd=14.18u
 XLRENP vdd REN vdd vdd sg13_lv_pmos w=6.75u l=0.13u as=2.3p ad=2.3p ps=14.18u pd=14.18u
-* 16 write drivers' latch enables: WEN 0.45 um NMOS and 0.15 um PMOS of
-* gate each, WENB 0.9 um PMOS and 0.15 um NMOS, CKI 0.3 um PMOS and 0.15 um
-* NMOS, CKIB 0.15 um NMOS and 0.15 um PMOS
+* 16 write drivers' latch enables
 XLWENN 0 WEN 0 0 sg13_lv_nmos w=7.2u l=0.13u as=2.448p ad=2.448p ps=15.08u pd=15.08u
 XLWENP vdd WEN vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XLWENBN 0 WENB 0 0 sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
@@ -62,8 +49,7 @@ XLCKIN 0 CKI 0 0 sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.4
 XLCKIP vdd CKI vdd vdd sg13_lv_pmos w=4.8u l=0.13u as=1.632p ad=1.632p ps=10.28u pd=10.28u
 XLCKIBN 0 CKIB 0 0 sg13_lv_nmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XLCKIBP vdd CKIB vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
-* PRK: 15 more park NMOS (W 0.15) and 16 write drivers' NOR2 pairs (NMOS 0.3,
-* PMOS 1.0, twice each)
+* PRK: the other 15 parks and 16 write drivers' NOR2 pairs
 XLPRKN 0 PRK 0 0 sg13_lv_nmos w=11.85u l=0.13u as=4.03p ad=4.03p ps=24.38u pd=24.38u
 XLPRKP vdd PRK vdd vdd sg13_lv_pmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u
 
@@ -101,10 +87,7 @@ XWL12 R12 WEN REN WWL12 RWL12 vdd 0 wl_driver
 XWL13 R13 WEN REN WWL13 RWL13 vdd 0 wl_driver
 XWL14 R14 WEN REN WWL14 RWL14 vdd 0 wl_driver
 XWL15 R15 WEN REN WWL15 RWL15 vdd 0 wl_driver
-* wordline loads. WWL: 64 access gates W 0.3 as one NMOS W 19.2 um with its
-* channel ends at 0, and 80 um of wire with two neighbours (24 fF). RWL: 15
-* read-port gates W 0.3 as one NMOS W 4.5 um (the 16th is the real port of the
-* column under test) and 24 fF of wire.
+* wordline loads, 80 um of wire each; RWL's 16th gate is the real port below
 .subckt wlload WWL RWL VSS
 XLW VSS WWL VSS VSS sg13_lv_nmos w=19.2u l=0.13u as=6.53p ad=6.53p ps=39.08u pd=39.08u
 XCW WWL VSS cparasitic c=24f
@@ -128,13 +111,12 @@ XLL13 WWL13 RWL13 0 wlload
 XLL14 WWL14 RWL14 0 wlload
 XLL15 WWL15 RWL15 0 wlload
 
-* ---- column under test ------------------------------------------------------
+* column under test
 XPC PCH_N PRK RBL vdd 0 precharge
 XRS RBL REN Q vdd 0 read_sense
-* RBL wire: 112 um at 0.2 fF/um plus coupling to its own WBL and WBLB
-* (0.05 fF/um each, both held steady during reads: to ground here)
+* RBL wire, its coupling to the steady WBL and WBLB taken to ground
 XCRBL RBL 0 cparasitic c=34f
-* read ports: NMOS W 0.3 on RWLk (bitline side) over NMOS W 0.15 on qk
+* read ports; q of rows 0-14 at VDD, the keeper's worst case
 .subckt rport RBL RWL QN VSS
 XMA RBL RWL m VSS sg13_lv_nmos w=0.3u l=0.13u as=0.03p ad=0.102p ps=0.5u pd=1.28u
 XMB m QN VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.015p ps=0.98u pd=0.35u
@@ -184,9 +166,7 @@ meas tran q_min4 MIN v(Q) FROM=42n TO=52n
 * rising edge: PCH_N high (precharge off) before RWL15 starts to rise
 meas tran t_pch_up TRIG v(CLK) VAL=$&vh RISE=2 TARG v(PCH_N) VAL=$&v90 RISE=2
 meas tran t_rwl_up TRIG v(CLK) VAL=$&vh RISE=2 TARG v(RWL15) VAL=$&v10 RISE=2
-* falling edge of the read 1 (cycle 1): REN falls, the read latch closes
-* (RENB high: the PMOS side, the only one the precharge can act through after
-* a read of 1), then PCH_N falls (precharge on)
+* read 1's falling edge: RENB shuts the latch's PMOS side before PCH_N falls
 meas tran t_ren_dn TRIG v(CLK) VAL=$&vh FALL=2 TARG v(REN) VAL=$&vh FALL=2
 meas tran t_lat_dn TRIG v(CLK) VAL=$&vh FALL=2 TARG v(XRS.RENB) VAL=$&v90 RISE=2
 meas tran t_pch_dn TRIG v(CLK) VAL=$&vh FALL=2 TARG v(PCH_N) VAL=$&v90 FALL=2

@@ -1,23 +1,13 @@
-* unit_sleepbuf: sleep_buffer driving the array's sleep gates (estimate).
-* S_REQ through 200 ohm with 100 ps edges: sleep at 2 ns, wake at 12 ns,
-* sleep again at 22 ns; the buffer's own supply VDDB is measured in sleep
-* (30 to 40 ns) for its leakage.
-* Loads (estimate, sg13_lv devices and the kit's wire capacitor):
-*   S:  512 PMOS sleep gates W 0.15 L 1 um as one PMOS W 76.8 L 1 um with its
-*       channel ends at VDD (the cell's '1' side, the larger gate load), and
-*       1400 um of wire (16 rows x 80 um plus 112 um of spine) at 0.2 fF/um
-*       plus 0.05 fF/um to each of two neighbours: 420 fF.
-*   SB: 512 NMOS W 0.15 and 512 W 0.3 (L 0.13) as two NMOS W 76.8 and 153.6 um
-*       with channel ends at 0, and the same 420 fF of wire.
+* unit_sleepbuf: sleep_buffer driving the array's sleep gates (estimate)
 VDDB vddb 0 {vdd}
 VDDL vddl 0 {vdd}
 VREQ req0 0 PWL(0 0 2n 0 2.1n {vdd} 12n {vdd} 12.1n 0 22n 0 22.1n {vdd})
 RREQ req0 S_REQ 200
 X1 S_REQ S SB vddb 0 sleep_buffer
-* S load
+* S load: 512 gates, channel ends at VDD (the larger load)
 XLS vddl S vddl vddl sg13_lv_pmos w=76.8u l=1u as=26.1p ad=26.1p ps=154.3u pd=154.3u
 XCS S 0 cparasitic c=420f
-* SB load
+* SB load: 512 gates of W 0.15 and 512 of W 0.3
 XLB1 0 SB 0 0 sg13_lv_nmos w=76.8u l=0.13u as=26.1p ad=26.1p ps=154.3u pd=154.3u
 XLB2 0 SB 0 0 sg13_lv_nmos w=153.6u l=0.13u as=52.2p ad=52.2p ps=308u pd=308u
 XCB SB 0 cparasitic c=420f

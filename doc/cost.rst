@@ -1,0 +1,109 @@
+Simulation cost
+===============
+
+The whole-macro benches (march, sleep, read) carry nine tenths of the CI's
+CPU time. This page keeps what the cost work measured and what it changed.
+
+Figures before and after the cost work
+--------------------------------------
+
+The first stage's tree and settings (B, and R3 of the first stage) against
+this one (R5). Between them the integration settings, the write driver, the
+lumped loads and the tile (now extracted) all changed, so the figures move
+by design as well as by stepping; every one holds its row.
+
+==========================  ======  ===========  ==========
+figure                      corner  before       after
+==========================  ======  ===========  ==========
+read access, ns             tt      1.112        0.853
+read margin, ns             tt      3.889        4.147
+read energy, pJ             tt      2.260        1.767
+read access, ns             ss      4.307        3.014
+read margin, ns             ss      0.693        1.986
+read access, ns             fs      2.224        1.701 (F)
+read margin, ns             fs      2.776        3.299 (F)
+written '1' least, V        tt      0.856 (M)    0.867
+written '1' least, V        fs      0.850        0.863
+wake, ns                    ss      13.95 (R3)   12.57
+wake, ns                    fs      11.835       11.317
+stored '1' after wake, V    fs      0.873        0.883
+stored '0' after wake, mV   fs      4.7          4.8
+==========================  ======  ===========  ==========
+
+The march and sleep benches use reltol 2e-3, taken after this comparison
+on the same tree at ss and fs (run S, before the lumped loads took the
+tile's extracted wire): every figure held.
+
+=========================  ======  ============  ============
+figure                     corner  reltol 1e-3   reltol 2e-3
+=========================  ======  ============  ============
+march, bits wrong          ss, fs  0, 0          0, 0
+written '1' least, V       ss      0.8692        0.8697
+written '1' least, V       fs      0.8630        0.8632
+march CPU, s               ss      733           606
+wake, ns                   ss      13.735        13.760
+stored '1' after wake, V   ss      0.8864        0.8862
+stored '0' after wake, mV  ss      5.0           5.1
+wake, ns                   fs      11.779        11.780
+stored '1' after wake, V   fs      0.8831        0.8826
+stored '0' after wake, mV  fs      4.8           5.2
+sleep CPU, s               ss      666           594
+=========================  ======  ============  ============
+
+CPU time
+--------
+
+Measured on this machine (8 cores, ngspice 45, one thread a run), the
+whole ``.ci/run`` on a clean clone under ``/usr/bin/time``, user plus system
+time: **8,952 s** in R5 (22.0 minutes from start to end), **9,340 s** in R6
+(cf85740, the same circuits and figures, 22.3 minutes) and **9,680 s** in
+R7 (296bce3, the sleep bench's stopped clock at a 5 ns step bound, 10 %
+fewer points there, the same figures, 23.1 minutes). The march bench, the
+same deck in all three, took 5,822 s, 5,844 s and 6,212 s, so most of the
+spread is the machine's. The budget is 9,000 s and the ceiling 12,000 s:
+the total sits at the budget and is over it by 4 and 8 % in two of the
+three runs, with no margin. On a 2-core machine that is about 75 to 80
+minutes of the 120 that CI has. The first stage's CI took 22,665 s and 66
+minutes (R3 of the first stage).
+
+By bench in R5, from each run's own ``rusage`` line (``tools/cpu_table.py``,
+which ``.ci/run`` prints at its end; R6 gave march 5,844 s and sleep
+2,760 s, R7 march 6,212 s and sleep 2,703 s):
+
+============  ==============================  =====  ==========  ==================
+bench         runs                            runs   CPU, s      one run, s
+============  ==============================  =====  ==========  ==================
+march         5 corners, 0.9 and 1.32 V       10     5,822       504 to 648
+sleep         5 corners, 0.9 V                5      2,549       470 to 556
+read          ss, tt, tt at 0.8 V, and        4      213         46 to 63
+              fault C2's run at ss
+read_path     ss, 30 samples                  30     198         about 7
+tile          5 corners (ss_tile)             5      20          about 4
+leak, snm     leak at ff and C1's run,        302    not timed   seconds each
+              300 snm samples
+============  ==============================  =====  ==========  ==================
+
+The rest (pytest, the builds, DRC, LVS and the extraction of the tile,
+signoff itself) comes to under 200 s. The march runs took 504 to 648 s in
+R5: six of the ten are under the 10 minutes that one run may take, and the
+four above it (ss, sf and tt at 1.32 V, sf at 0.9 V) are the slowest
+corners and the high supply, where a run takes about 6,900 accepted points
+against 6,000 to 6,300 at 0.9 V, most of them at the input changes of the
+set-up and hold stress, which stays. What is left to cut is in the devices
+evaluated at every point: the write driver's latches could drop their
+clocked feedback for weak inverters (64 devices of about 2,650), and the
+read senses could share one REN inverter from ctl (32 more); together under
+4 %. A step bound above 1 ns in the sleep bench's stopped clock was taken in
+R7 (10 % fewer points there). Looser abstol (1e-10) and vntol (1e-5) saved
+1 % of the Newton iterations on the march at fs and were not taken (scratch
+copies of the R7 decks).
+
+What the levers gave, measured on the way (``doc/failures.rst`` items 11 and
+12 for the two failures met): KLU, a 1 ns step bound and damped trapezoidal
+integration took the march at ss from about 1,600 s to 569 s with the first
+write driver; the write driver on ctl's clock phases took it to 36 devices a
+column from 42; reltol 2e-3 cut the march by 17 % and the sleep bench by
+11 % (run S); PWL points only where a level changes took the stopped-clock
+stretch of the sleep bench from 4,539 points to 890 at ss; and the sleep
+bench lost the 14 reads after the reset that no figure needed.
+

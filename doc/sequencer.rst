@@ -1,0 +1,80 @@
+Sleep sequencer
+===============
+
+``rtl/sleep_seq.sv`` is four flops on the rising edge of CLK with an
+asynchronous reset. It drives the sleep request of the array (S_REQ, to the
+S and SB buffers), parks the bitlines (PARK), gates accesses (ACC_EN, taken
+by ctl's input latch with CE) and tells the host when an access will be
+taken (READY). In the transistor benches it runs in ngspice through d_cosim
+(``rtl/sleep_seq_cosim.sv``).
+
+=========  ======  ======  =======  =====  ===========================================
+state      S_REQ   PARK    ACC_EN   READY  left when
+=========  ======  ======  =======  =====  ===========================================
+awake      0       0       1        1      SLEEP_REQ = 1 at an edge with CE = 0
+parked     0       1       0        0      next edge: asleep, or awake if SLEEP_REQ = 0
+asleep     1       1       0        0      SLEEP_REQ = 0 at an edge: awake at that edge
+reset      0       0       0        0      first edge after RST_N rises: awake
+=========  ======  ======  =======  =====  ===========================================
+
+A sleep request at an edge that carries an access waits for an idle edge.
+On a wake at edge k the read bitlines precharge in cycle k's low phase and
+the first access is taken at edge k + 1. RST_N clears every output at once,
+in any state, and the first access after a reset is again one edge after
+READY rises, so a precharge phase always comes first. Synthesis merges the
+equal ACC_EN and READY flops into one.
+
+Self-checking testbench
+-----------------------
+
+``benches/seq/seq_bench.sv`` runs the sequencer around the macro's
+real-number model (``model/sram16x16.sv``) in Icarus, with a 100 MHz clock
+and the host's inputs changed at the falling edge. A reference of the four
+states and of the 16 words is kept beside the design. The outputs are
+compared with it 1 ns after each falling edge, 0.5 ns before and 1 ns
+after each rising edge, Q at the same points (except just after a read's
+own edge, where it is unknown until the access time has passed), and the
+model's memory once a cycle. The model's access time in this testbench is
+5 ns, the end of the high phase and the slowest a read may be
+(``tests/cases/seq_model_params.txt``).
+
+The directed cases come first: a sleep entry at an idle edge, a sleep
+request at an access edge, a wake with the first access at edge k + 1,
+resets at every kind of edge including inside a sleep and a parked cycle,
+and a read and a write presented while READY = 0 (neither may change the
+memory or Q). Then 5,000 random cycles (seed 16016) drive SLEEP_REQ, CE,
+WE, A, D and RST_N, with resets pulsed inside a low phase too. Thirteen
+coverage counts (entries, delayed entries, wakes, accesses after a wake,
+blocked accesses in each state, resets in each state) must each be hit,
+or the run counts a failure.
+
+The reset test starts with RST_N low at time 0 and SLEEP_REQ and CE
+unknown until the first edge after the release. After every reset, both
+while RST_N is low and after its release, each of the four outputs must
+be 0 or 1: any X or Z is counted as ``seq_sim.unknown_outputs``.
+
+``tools/seq_sim.py`` compiles the testbench, runs it in the run folder and
+passes on ``seq_sim.failures`` and ``seq_sim.unknown_outputs``. It fails on
+a compile error, a simulator error, a missing or repeated figure, or a
+testbench that did not print its last line.
+
+Place and route
+---------------
+
+``tools/seq_flow.py`` takes the sequencer through the PDK's stock
+OpenROAD flow for ihp-sg13g2 (``flow/sleep_seq/``) at a 10 ns clock and
+repairs the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners
+in one run (CORNERS = slow fast, hold margin 0.2 ns). The inputs are
+launched by the host at the falling edge of CLK. PARK and READY must
+settle before the falling edge, ACC_EN before ctl's latch closes at the
+next rising edge, and S_REQ 3 ns before that edge. After detailed routing
+the script reads the router's violation count and times the routed
+design with the flow's own extraction, one corner's Liberty at a time,
+with a 5 % derate (``set_timing_derate -early 0.95 -late 1.05``). Any
+warning or error of a timing session, such as an unconstrained endpoint,
+fails the run.
+
+The platform's power grid needs a core of at least 53.6 um each way for
+its TopMetal straps (PDN-0185), so the die is 94 by 94 um for 296 um2 of
+cells. The tracks are set on the cells' grid (0.48 um by 0.42 um) and the
+clock tree is limited to 8 leaves a buffer by the Liberty fanout limit.
