@@ -1,8 +1,8 @@
 Simulation cost
 ===============
 
-The whole-macro benches (march, sleep, read) carry nine tenths of the CI's
-CPU time. This page keeps what the cost work measured and what it changed.
+The whole-macro benches (march, sleep, read) take nine tenths of the CI's
+CPU time, each bound by about 2,650 PSP device loads a Newton iteration.
 
 Figures before and after the cost work
 --------------------------------------
@@ -65,6 +65,18 @@ the total sits at the budget and is over it by 4 and 8 % in two of the
 three runs, with no margin. On a 2-core machine that is about 75 to 80
 minutes of the 120 that CI has. The first stage's CI took 22,665 s and 66
 minutes (R3 of the first stage).
+
+R8 (edf6a4f) added the model bench (13 to 16 s a corner, 71 s for five,
+from its own ``command.log``), the sequencer's flow (41 s) and testbench
+(under 1 s), fault G1 and fault C2's model entry (the model bench again at
+five corners), with the same circuits: **9,683 s** in 22.5 minutes, 7.6 %
+over the budget, with march 6,058 s and sleep 2,683 s. The budget stays
+missed (``signoff/pending``, row ci_cpu). Three attempts at looser step
+control to win it back stopped runs (``failures.rst`` item 15).
+
+``make plots`` (run P1 on a clean clone of edf6a4f: the read at ss, the
+sleep bench at ss, 12 leak runs, the march at tt at both supplies) took
+1,868 s of CPU and 19.8 minutes; it is outside CI.
 
 By bench in R5, from each run's own ``rusage`` line (``tools/cpu_table.py``,
 which ``.ci/run`` prints at its end; R6 gave march 5,844 s and sleep

@@ -36,9 +36,10 @@ extracted (README, Results).
        k (``rtl/sleep_seq.sv``); RBL precharges in cycle k's low phase; first
        legal access at k+1.
      - sleep bench, whose host asserts CE only after sampling READY = 1
-       (``wake_ns``, row wake_to_read, at ss); the sequencer's own Icarus
-       check comes with seq_sim
-     - in place: wake_ns 12.57 ns at ss (R5; 13.9 ns in R2), row met
+       (``wake_ns``, row wake_to_read, at ss); seq_sim (the first access
+       at k+1 after a wake, row seq_bench) and fault G1
+     - in place: wake_ns 12.57 ns at ss (R5, R8; 13.9 ns in R2), row met;
+       seq_bench 0 failures, G1 caught (R8)
    * - DR-2
      - Reset during sleep releases PARK and raises READY at the same edge:
        the first read sees RBL still parked and reads all ones.
@@ -47,8 +48,10 @@ extracted (README, Results).
        ACC_EN rise at the first edge after release.
      - sleep bench: RST_N pulsed in the middle of a second sleep, then every
        word read (``reset_errors``, the project's row reset_in_sleep, every
-       corner); the Icarus reset test comes with seq_sim
-     - in place: 0 bits at every corner (R2, R5)
+       corner); seq_sim's resets in every state and its reset test (rows
+       seq_bench, seq_reset)
+     - in place: 0 bits at every corner (R2, R5, R8); 0 failures and 0
+       unknown outputs in seq_sim (R8)
    * - DR-3
      - End of a write at ff 1.32 V 85 C and fs 0.9 V 85 C: D and A changing
        at the falling edge reach the write bitlines before the write
@@ -180,7 +183,7 @@ extracted (README, Results).
        a column, was 42); the sleep bench cut to the cycles its figures
        need; reltol 2e-3 for the march and sleep, taken after a figure by
        figure comparison.
-     - README, CPU time: each run's ``rusage``, ``tools/cpu_table.py`` in
+     - doc/cost.rst: each run's ``rusage``, ``tools/cpu_table.py`` in
        ``.ci/run``, the whole CI under ``/usr/bin/time``
      - in place: the whole CI took 8,952 s, 9,340 s and 9,680 s of CPU in
        three runs on clean clones (R5, R6, R7), 22 to 23 minutes each on 8

@@ -63,7 +63,7 @@ CPU time of a whole-macro run (budget: 8 minutes on one thread)
    (factoring the 9,900 equations most of the rest), and the clocked logic
    keeps the step near 50 ps in every phase. A 1 ns step bound cut the
    read bench's points from 1,194 to 719 but rejected more (177) and saved
-   under 25 %. Not fixed in this issue: see the README's CPU section for
+   under 25 %. Not fixed in this issue: see doc/cost.rst for
    what the next one should change.
 
 Whole-macro runs at the slow corner
@@ -160,7 +160,9 @@ Simulation cost, second stage
     the same march deck took 5,822 to 6,212 s across the three runs, so the
     machine moves the total by several percent. Not mended further: the
     cuts left (the write driver's latch feedback, a shared REN inverter)
-    come to under 4 % (README, CPU time).
+    come to under 4 % (doc/cost.rst). With the model and flow benches and
+    faults G1 and C2's model entry added, R8 took 9,683 s; the budget is
+    listed as missed (``signoff/pending``, ci_cpu).
 15. **Looser step control for the whole-macro decks stops them.** Three
     attempts on the march deck at ss, 0.9 V, to make room for the model
     and flow benches (scratch copies of the tree, runs XT, RT3, XT2, CB).

@@ -5,20 +5,20 @@ Real-number model
 Its ports are those of the transistor top, with the supplies left out, plus
 two real outputs:
 
-==============  ====  =======================================================
-port            dir   meaning
-==============  ====  =======================================================
-CLK, CE, WE     in    as the macro
-A[3:0], D[15:0] in    as the macro
-Q[15:0]         out   'x from a read's rising edge until the access time has
-                      passed, then the word; held through writes, blocked
-                      accesses, sleep and reset
-ACC_EN, PARK,   in    from the sleep sequencer
+================  ====  =====================================================
+port              dir   meaning
+================  ====  =====================================================
+CLK, CE, WE       in    as the macro
+A[3:0], D[15:0]   in    as the macro
+Q[15:0]           out   'x from a read's rising edge until the access time
+                        has passed, then the word; held through writes,
+                        blocked accesses, sleep and reset
+ACC_EN, PARK,     in    from the sleep sequencer
 S_REQ
-ACCESS_NS       out   the access time of this corner (real)
-ARRAY_SLEEP_PA  out   256 times the per-bit sleep leakage while S_REQ = 1,
-                      else 0 (real)
-==============  ====  =======================================================
+ACCESS_NS         out   the access time of this corner (real)
+ARRAY_SLEEP_PA    out   256 times the per-bit sleep leakage while S_REQ = 1,
+                        else 0 (real)
+================  ====  =====================================================
 
 An access is taken at a rising edge where CE and ACC_EN (the values held
 before the edge, as ctl's input latch takes them) are both 1. An access at

@@ -1,21 +1,4 @@
-"""Stage fit of the macro's read access for the SystemVerilog model
-(model/sram16x16.sv), from the block benches of benches/model/.
-
-  decoder   CLK rising 50 % to RWL15 rising 50 %: t_decode_ns
-  bitline   RBL after RWL15's 50 % point, fitted as a straight fall at
-            discharge_v_per_ns (the read port's current over the column's
-            capacitance) from the precharge level v_precharge, which it
-            leaves at t_onset_ns; the line is fitted down to the sense's
-            trip, and the slower of the two bitlines is taken
-  sense     v_trip, RBL where the sense's inner node SN rises through 50 %,
-            with RBL falling at the fitted rate; t_sense_ns from there to Q
-            rising 50 %
-
-The model's access time is t_decode + t_onset + (v_precharge - v_trip) /
-discharge_v_per_ns + t_sense. The whole path bench (benches/model/path.sp)
-gives the transistors' access time, from CLK rising 50 % to the later of the
-two Q bits rising 50 %, against which the model is held.
-"""
+"""Stage fit of the read access for the macro's model (doc/model.rst)."""
 import numpy as np
 from scipy.stats import linregress
 

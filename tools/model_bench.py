@@ -1,15 +1,4 @@
-"""The model bench: signoff's command bench `model`, run once a corner from
-the project's root with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and
-SIGNOFF_CORNER set.
-
-It runs the block benches of benches/model/ and the leak bench in ngspice,
-fits the model's stage parameters (measure/model_fit.py) and writes them to
-model_params.txt in the run folder, runs the model in Icarus
-(benches/model/model_tb.sv), runs the transistor read path
-(benches/model/path.sp), and prints the figures. It exits non-zero when a
-simulation, the fit or Icarus fails; a read that the transistors do not
-complete prints no transistor figure and no error figure.
-"""
+"""The model bench, run by signoff once a corner (doc/model.rst)."""
 import os
 import re
 import resource

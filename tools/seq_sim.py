@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""The seq_sim bench: the sleep sequencer's self-checking Icarus bench
-around the macro model. Run from the project's root; it works in
-$SIGNOFF_DIR (or the folder given as its one argument) and prints the
-bench's figures for signoff."""
+"""The seq_sim bench: the sequencer's testbench in Icarus, in $SIGNOFF_DIR."""
 import os
 import re
 import resource

@@ -1,0 +1,190 @@
+sram16x16 datasheet
+===================
+
+``sram16x16`` is a 16-word by 16-bit synchronous SRAM macro on IHP SG13G2,
+built of sg13_lv devices only, for the always-on data memory of a wearable
+monitor. Its 20T sleepy-stack bitcell keeps its data in a sleep mode: every
+device of the cross-coupled pair and of the write access is two stacked
+half-width devices with a sleep transistor across the cell-side one, driven
+by S and SB, and a two-device read port on its own read bitline keeps reads
+free of disturb. A synthesisable sleep sequencer drives S, blocks accesses
+during wake-up and raises READY.
+
+Unless a figure says otherwise, it comes from run **R8**: ``.ci/run`` on a
+clean clone of commit edf6a4f with an empty HOME, which runs ``signoff run``
+on both configurations. The plots come from run **P1**, ``make plots`` on a
+clean clone of the same commit, each plot naming its make target. In every bench that holds the array the 60 real
+cells are the extraction of the drawn tile (capacitance only) and the
+periphery is its schematic with estimated wire loads. Figures marked
+*schematic* come from benches that hold only the cell's schematic, and
+figures marked *model* from the SystemVerilog model.
+
+Operating conditions
+--------------------
+
+=====================  ==================  =====================================
+quantity               range               note
+=====================  ==================  =====================================
+supply VDD, VDDARRAY   0.9 to 1.32 V       one supply; VDDARRAY is tied to VDD
+temperature            -20 to 85 C
+clock                  100 MHz             5 ns high phase at every corner
+process corners        tt, ss, ff, sf, fs  ss and sf at 0.9 V, -20 C; fs at
+                                           0.9 V, 85 C; ff at 1.32 V, 85 C;
+                                           tt at 1.2 V, 27 C
+=====================  ==================  =====================================
+
+Ports
+-----
+
+===========  ====  ===============================================================
+port         dir   function
+===========  ====  ===============================================================
+CLK          in    clock; high: evaluate, low: precharge
+CE, WE       in    access at this rising edge; write when WE = 1, else read
+A[3:0]       in    word address
+D[15:0]      in    write data
+Q[15:0]      out   read data, held until the next read
+SLEEP_REQ    in    sleep request, taken at a rising edge with CE = 0
+RST_N        in    sequencer reset, active low, to the awake state
+READY        out   1 when an access is taken at the next rising edge
+VDD, VSS     --    periphery, sleep buffers and sequencer
+VDDARRAY     --    bitcells; apart from VDD only for the standby measurement
+===========  ====  ===============================================================
+
+Timing
+------
+
+CE, WE, A and D are taken at the rising edge of CLK, and the march bench
+drives them at every corner with exactly this set-up and hold: each input is
+valid only from 1 ns before the edge and turns to its opposite 0.3 ns after
+it. An access presented while READY = 0 is ignored. Q changes only after a
+read and must be valid before CLK falls, when the output latch closes.
+
+=========================  =================  =======================================
+parameter                  value              source
+=========================  =================  =======================================
+set-up of CE, WE, A, D     1 ns               march, every corner (R8)
+hold of CE, WE, A, D       0.3 ns             march, every corner (R8)
+access, ss 0.9 V -20 C     3.01 ns            read bench, whole macro (R8)
+access, tt 1.2 V 27 C      0.85 ns            read bench, whole macro (R8)
+read margin to CLK fall    1.99 ns at ss      read bench (R8); least 2.44 ns over 30
+                                              mismatch samples of one column
+wake to first read, ss     12.57 ns           sleep bench: release of S to the last
+                                              Q bit of word 15 (R8)
+=========================  =================  =======================================
+
+The access at every corner, from the model bench (R8): the model's stage sum
+against a read of word 15 through the transistor read path (ctl, decoder,
+wordline driver, the extracted tile's column, precharge, read sense and
+output latch).
+
+======  ==============  ===================  =========  ==================
+corner  model, ns       transistors, ns      error, %   leakage a bit, pA
+======  ==============  ===================  =========  ==================
+tt      0.871           0.889                2.03       15.75
+ss      2.933           2.979                1.55       0.953
+ff      0.601           0.604                0.57       493.9
+sf      2.106           2.135                1.36       3.587
+fs      1.695           1.722                1.57       128.9
+======  ==============  ===================  =========  ==================
+
+Sleep and wake
+--------------
+
+SLEEP_REQ = 1 at an edge with CE = 0 parks the bitlines (precharge off, the
+write and read bitlines held low) and drops READY; S rises at the next edge.
+A sleep request at an access edge waits for an idle edge. SLEEP_REQ = 0 at
+edge k releases S and raises READY at edge k; the read bitlines precharge in
+cycle k's low phase and the first access is taken at edge k + 1. RST_N
+clears the sequencer at once in any state, sleep included, and READY rises
+at the first edge after its release. Data are kept through sleep and reset.
+
+.. image:: wake_ss.png
+   :alt: wake at ss: CLK, S_REQ, S, READY and the first read on Q15 and Q0
+
+The wake at ss, 0.9 V, -20 C (``make plot-wake`` in run P1, extracted tile).
+
+Results by corner
+-----------------
+
+The worst figure of each row at each corner, from R8's ``spec/values.csv``.
+Every row holds except leak_ratio and its stretch row. The march, read,
+wake, retention, reset, blocked-access and read-path rows are simulated
+with the extracted tile. The leakage and SNM rows hold the cell's schematic
+(the extracted tile's leakage is given beside it below). model_read_window
+is the model's figure and model_access the model against the extracted
+read path. The sequencer's rows (seq_*) come from Icarus and the OpenROAD
+flow and are listed under tt.
+
+.. include:: results_by_corner.rst
+
+leak_ratio is out of reach with sg13_lv devices. The best cell leaks 504.1
+pA a bit at ff, 1.32 V, 85 C against 1775.8 pA for a minimum 6T cell of the
+same devices (0.284, schematic; the extracted tile gives 493.9 pA). Even with
+no PMOS current at all, the two minimum-length NMOS stacks and the gate
+current of the devices left on give 0.213, above the 0.2 of the row. A
+longer sg13_lv NMOS has a lower threshold in this PDK and leaks more, so
+the long-channel sleep devices that the sleepy stack technique assumes are
+only possible on the PMOS side. The path-by-path analysis and the four
+recorded attempts are in ``leakage.rst`` and ``failures.rst``.
+
+Power
+-----
+
+=========================================  ====================  ================
+figure                                     value                 source
+=========================================  ====================  ================
+read energy, 16 bits, tt 1.2 V 27 C        1.77 pJ               read bench (R8)
+sleep leakage a bit, ff 1.32 V 85 C        493.9 pA              leak bench (R8),
+                                                                 extracted tile
+256 bits, ff 1.32 V 85 C                   126.4 nA
+macro sleep current, ff 1.32 V 85 C        1,041 nA              standby (SB3)
+sleep leakage a bit, tt 1.2 V 27 C         15.75 pA              model bench's
+                                                                 leak run (R8),
+                                                                 extracted tile
+256 bits, tt 1.2 V 27 C                    4.03 nA
+macro sleep current, tt 1.2 V 27 C         18.1 nA               standby (SB3)
+=========================================  ====================  ================
+
+The macro's sleep current is measured on its two supply pins by the standby
+bench (run SB3, ``standby.rst``, on commit 22d6bc4, whose circuits are
+those of R8). The periphery stays powered in sleep and
+carries most of it: 914.9 nA of the 1,041 nA at ff and 14.05 nA of the
+18.1 nA at tt.
+
+.. image:: leak_temp.png
+   :alt: sleep leakage per bit from -20 to 85 C at tt and ff, sleepy stack against 6T
+
+Sleep leakage per bit over temperature (``make plot-leak`` in run P1: the leak
+bench at tt, 1.2 V and ff, 1.32 V, schematic cells and extracted tile). The
+sleepy cell leaks less than the 6T above 41 C at tt and above 4 C at ff.
+Below that, the gate current of its long PMOS partners dominates. Between
+-20 and 85 C the 6T's leakage rises 85 times at ff and 78 times at tt,
+against 12 and 7 times for the sleepy cell.
+
+Area
+----
+
+The drawn tile of 2 by 2 cells is 153.8 um2 (LVS, R8), 38.4 um2 a bit, so
+the 16 by 16 array is 64 tiles, 9,841 um2. The periphery is not drawn. The
+routed sleep sequencer takes 296 um2 of cells in a 94 by 94 um block, whose
+size is set by the power grid of the PDK's stock flow.
+
+.. image:: ss_tile.png
+   :alt: the drawn ss_tile
+
+Plots
+-----
+
+.. image:: read_ss.png
+   :alt: read at ss: CLK, RWL15, RBL15, the sense node and Q15
+
+A read of word 15 at ss, 0.9 V, -20 C on the extracted tile (``make
+plot-read`` in run P1).
+
+.. image:: march_tt.png
+   :alt: march read-back at tt, 0.9 V and 1.32 V
+
+The march at tt, 0.9 V and 1.32 V (``make march`` in run P1): each
+read is a row and each bit a column, real cells black (1) or white (0),
+wrong ones red, lumped bits grey; below, Q15 and Q14 over the reads.
