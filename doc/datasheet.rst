@@ -118,6 +118,12 @@ flow and are listed under tt.
 
 .. include:: results_by_corner.rst
 
+The release run (REL: ``signoff run --release`` on a clean clone of
+ef3702d, the circuits of R8) passed every row, the lock and the faults
+except leak_ratio. The ss_tile configuration passed whole. leak_ratio
+could not stand as out of reach there, because signoff reads the lock's
+out_of_reach records as file paths.
+
 leak_ratio is out of reach with sg13_lv devices. The best cell leaks 504.1
 pA a bit at ff, 1.32 V, 85 C against 1775.8 pA for a minimum 6T cell of the
 same devices (0.284, schematic; the extracted tile gives 493.9 pA). Even with
