@@ -64,8 +64,9 @@ Place and route
 ``tools/seq_flow.py`` takes the sequencer through the PDK's stock
 OpenROAD flow for ihp-sg13g2 (``flow/sleep_seq/``) at a 10 ns clock and
 repairs the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners
-in one run (CORNERS = slow fast, hold margin 0.2 ns). The inputs are
-launched by the host at the falling edge of CLK. PARK and READY must
+in one run (CORNERS = slow fast, hold margin 0.2 ns). The inputs have the
+macro's own input timing: valid from 1 ns before the rising edge and held
+0.3 ns after it, as the march and sleep benches drive them. PARK and READY must
 settle before the falling edge, ACC_EN before ctl's latch closes at the
 next rising edge, and S_REQ 3 ns before that edge. After detailed routing
 the script reads the router's violation count and times the routed
@@ -78,3 +79,9 @@ The platform's power grid needs a core of at least 53.6 um each way for
 its TopMetal straps (PDN-0185), so the die is 94 by 94 um for 296 um2 of
 cells. The tracks are set on the cells' grid (0.48 um by 0.42 um) and the
 clock tree is limited to 8 leaves a buffer by the Liberty fanout limit.
+
+The tightest setup path runs from CE to the READY flop (0.46 ns at the
+slow corner in R10), and the asynchronous reset's recovery checks follow
+it (0.69 ns). A first cut constrained the inputs as launched 1 ns after
+the falling edge, which is looser than the set-up that the datasheet
+states; it gave 3.23 ns of setup slack, set by the PARK output.

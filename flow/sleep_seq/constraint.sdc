@@ -3,11 +3,12 @@ current_design sleep_seq
 create_clock -name CLK -period 10.0 [get_ports clk]
 set_clock_uncertainty 0.1 [get_clocks CLK]
 
-# the host drives every input from the falling edge of CLK
+# the macro's input timing: valid 1 ns before the rising edge, held 0.3 ns
+# after it
 set inputs [get_ports {rst_n sleep_req ce}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $inputs
-set_input_delay -clock CLK -clock_fall -max 1.0 $inputs
-set_input_delay -clock CLK -clock_fall -min 0.1 $inputs
+set_input_delay -clock CLK -max 9.0 $inputs
+set_input_delay -clock CLK -min 0.3 $inputs
 
 # receiving gate plus wire
 set_load 0.01 [all_outputs]
