@@ -72,7 +72,11 @@ from its own ``command.log``), the sequencer's flow (41 s) and testbench
 five corners), with the same circuits: **9,683 s** in 22.5 minutes, 7.6 %
 over the budget, with march 6,058 s and sleep 2,683 s. The budget stays
 missed (``signoff/pending``, row ci_cpu). Three attempts at looser step
-control to win it back stopped runs (``failures.rst`` item 15).
+control to win it back stopped runs (``failures.rst`` item 15). R10
+(68f2678, the sequencer's flow with tighter input constraints, the same
+circuits and figures otherwise) took **10,055 s** in 23.5 minutes, with
+march 6,239 s and sleep 2,822 s: the same decks moved by 3 to 5 % between
+the two runs.
 
 ``make plots`` (run P1 on a clean clone of edf6a4f: the read at ss, the
 sleep bench at ss, 12 leak runs, the march at tt at both supplies) took

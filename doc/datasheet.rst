@@ -10,10 +10,11 @@ by S and SB, and a two-device read port on its own read bitline keeps reads
 free of disturb. A synthesisable sleep sequencer drives S, blocks accesses
 during wake-up and raises READY.
 
-Unless a figure says otherwise, it comes from run **R8**: ``.ci/run`` on a
-clean clone of commit edf6a4f with an empty HOME, which runs ``signoff run``
+Unless a figure says otherwise, it comes from run **R10**: ``.ci/run`` on a
+clean clone of commit 68f2678 with an empty HOME, which runs ``signoff run``
 on both configurations. The plots come from run **P1**, ``make plots`` on a
-clean clone of the same commit, each plot naming its make target. In every bench that holds the array the 60 real
+clean clone of commit edf6a4f, whose circuits and benches are those of R10,
+each plot naming its make target. In every bench that holds the array the 60 real
 cells are the extraction of the drawn tile (capacitance only) and the
 periphery is its schematic with estimated wire loads. Figures marked
 *schematic* come from benches that hold only the cell's schematic, and
@@ -63,17 +64,17 @@ read and must be valid before CLK falls, when the output latch closes.
 =========================  =================  =======================================
 parameter                  value              source
 =========================  =================  =======================================
-set-up of CE, WE, A, D     1 ns               march, every corner (R8)
-hold of CE, WE, A, D       0.3 ns             march, every corner (R8)
-access, ss 0.9 V -20 C     3.01 ns            read bench, whole macro (R8)
-access, tt 1.2 V 27 C      0.85 ns            read bench, whole macro (R8)
-read margin to CLK fall    1.99 ns at ss      read bench (R8); least 2.44 ns over 30
+set-up of CE, WE, A, D     1 ns               march, every corner (R10)
+hold of CE, WE, A, D       0.3 ns             march, every corner (R10)
+access, ss 0.9 V -20 C     3.01 ns            read bench, whole macro (R10)
+access, tt 1.2 V 27 C      0.85 ns            read bench, whole macro (R10)
+read margin to CLK fall    1.99 ns at ss      read bench (R10); least 2.44 ns over 30
                                               mismatch samples of one column
 wake to first read, ss     12.57 ns           sleep bench: release of S to the last
-                                              Q bit of word 15 (R8)
+                                              Q bit of word 15 (R10)
 =========================  =================  =======================================
 
-The access at every corner, from the model bench (R8): the model's stage sum
+The access at every corner, from the model bench (R10): the model's stage sum
 against a read of word 15 through the transistor read path (ctl, decoder,
 wordline driver, the extracted tile's column, precharge, read sense and
 output latch).
@@ -107,7 +108,7 @@ The wake at ss, 0.9 V, -20 C (``make plot-wake`` in run P1, extracted tile).
 Results by corner
 -----------------
 
-The worst figure of each row at each corner, from R8's ``spec/values.csv``.
+The worst figure of each row at each corner, from R10's ``spec/values.csv``.
 Every row holds except leak_ratio and its stretch row. The march, read,
 wake, retention, reset, blocked-access and read-path rows are simulated
 with the extracted tile. The leakage and SNM rows hold the cell's schematic
@@ -119,7 +120,7 @@ flow and are listed under tt.
 .. include:: results_by_corner.rst
 
 The release run (REL: ``signoff run --release`` on a clean clone of
-ef3702d, the circuits of R8) passed every row, the lock and the faults
+ef3702d, the circuits of R10) passed every row, the lock and the faults
 except leak_ratio. The ss_tile configuration passed whole. leak_ratio
 could not stand as out of reach there, because signoff reads the lock's
 out_of_reach records as file paths.
@@ -140,13 +141,13 @@ Power
 =========================================  ====================  ================
 figure                                     value                 source
 =========================================  ====================  ================
-read energy, 16 bits, tt 1.2 V 27 C        1.77 pJ               read bench (R8)
-sleep leakage a bit, ff 1.32 V 85 C        493.9 pA              leak bench (R8),
+read energy, 16 bits, tt 1.2 V 27 C        1.77 pJ               read bench (R10)
+sleep leakage a bit, ff 1.32 V 85 C        493.9 pA              leak bench (R10),
                                                                  extracted tile
 256 bits, ff 1.32 V 85 C                   126.4 nA
 macro sleep current, ff 1.32 V 85 C        1,041 nA              standby (SB3)
 sleep leakage a bit, tt 1.2 V 27 C         15.75 pA              model bench's
-                                                                 leak run (R8),
+                                                                 leak run (R10),
                                                                  extracted tile
 256 bits, tt 1.2 V 27 C                    4.03 nA
 macro sleep current, tt 1.2 V 27 C         18.1 nA               standby (SB3)
@@ -154,7 +155,7 @@ macro sleep current, tt 1.2 V 27 C         18.1 nA               standby (SB3)
 
 The macro's sleep current is measured on its two supply pins by the standby
 bench (run SB3, ``standby.rst``, on commit 22d6bc4, whose circuits are
-those of R8). The periphery stays powered in sleep and
+those of R10). The periphery stays powered in sleep and
 carries most of it: 914.9 nA of the 1,041 nA at ff and 14.05 nA of the
 18.1 nA at tt.
 
@@ -171,7 +172,7 @@ against 12 and 7 times for the sleepy cell.
 Area
 ----
 
-The drawn tile of 2 by 2 cells is 153.8 um2 (LVS, R8), 38.4 um2 a bit, so
+The drawn tile of 2 by 2 cells is 153.8 um2 (LVS, R10), 38.4 um2 a bit, so
 the 16 by 16 array is 64 tiles, 9,841 um2. The periphery is not drawn. The
 routed sleep sequencer takes 296 um2 of cells in a 94 by 94 um block, whose
 size is set by the power grid of the PDK's stock flow.

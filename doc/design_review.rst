@@ -38,8 +38,8 @@ extracted (README, Results).
      - sleep bench, whose host asserts CE only after sampling READY = 1
        (``wake_ns``, row wake_to_read, at ss); seq_sim (the first access
        at k+1 after a wake, row seq_bench) and fault G1
-     - in place: wake_ns 12.57 ns at ss (R5, R8; 13.9 ns in R2), row met;
-       seq_bench 0 failures, G1 caught (R8)
+     - in place: wake_ns 12.57 ns at ss (R5, R8, R10; 13.9 ns in R2), row met;
+       seq_bench 0 failures, G1 caught (R8, R10)
    * - DR-2
      - Reset during sleep releases PARK and raises READY at the same edge:
        the first read sees RBL still parked and reads all ones.
@@ -50,8 +50,8 @@ extracted (README, Results).
        word read (``reset_errors``, the project's row reset_in_sleep, every
        corner); seq_sim's resets in every state and its reset test (rows
        seq_bench, seq_reset)
-     - in place: 0 bits at every corner (R2, R5, R8); 0 failures and 0
-       unknown outputs in seq_sim (R8)
+     - in place: 0 bits at every corner (R2, R5, R8, R10); 0 failures and 0
+       unknown outputs in seq_sim (R8, R10)
    * - DR-3
      - End of a write at ff 1.32 V 85 C and fs 0.9 V 85 C: D and A changing
        at the falling edge reach the write bitlines before the write

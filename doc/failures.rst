@@ -161,7 +161,7 @@ Simulation cost, second stage
     machine moves the total by several percent. Not mended further: the
     cuts left (the write driver's latch feedback, a shared REN inverter)
     come to under 4 % (doc/cost.rst). With the model and flow benches and
-    faults G1 and C2's model entry added, R8 took 9,683 s; the budget is
+    faults G1 and C2's model entry added, R8 took 9,683 s and R10 10,055 s; the budget is
     listed as missed (``signoff/pending``, ci_cpu).
 15. **Looser step control for the whole-macro decks stops them.** Three
     attempts on the march deck at ss, 0.9 V, to make room for the model
@@ -178,3 +178,15 @@ Simulation cost, second stage
     have little margin, and a looser truncation bound lets a step grow
     until Newton fails. Not taken: an 8 % cut that sits this close to a
     stopped run at one corner is no cut for every corner and crossing.
+16. **The sequencer's flow took its inputs as launched at the falling
+    edge.** The first cut of ``flow/sleep_seq/constraint.sdc`` gave SLEEP_REQ,
+    CE and RST_N an input delay of 1 ns after the falling edge of CLK, so
+    the flow timed them with 4 ns more set-up than the macro's inputs get
+    (valid 1 ns before the rising edge, held 0.3 ns after it, as the march
+    and sleep benches drive them). Its 3.23 ns of setup slack at the slow
+    corner (R8) came from the PARK output and said nothing about the
+    inputs. Cause: the constraint followed a host that changes its inputs
+    at the falling edge, not the set-up and hold of the datasheet. Fix: the
+    input delays are the macro's own (max 9 ns, min 0.3 ns after the rising
+    edge); the tightest path is then CE to the READY flop, 0.46 ns at slow
+    (R10).

@@ -1,4 +1,4 @@
-.. typed out by measure/corner_table.py from run R8's spec/values.csv
+.. typed out by measure/corner_table.py from run R10's spec/values.csv
 
 ============================  =========  ======  =====  ======  =====  =====
 row                           limit      tt      ss     ff      sf     fs
@@ -17,10 +17,10 @@ model_access                  <= 15 %    2.026   1.551  0.5726  1.358  1.57
 seq_bench                     <= 0       0
 seq_reset                     <= 0       0
 seq_route                     <= 0       0
-seq_setup_slow                >= 0 ns    3.233
-seq_hold_slow                 >= 0 ns    0.9042
-seq_setup_fast                >= 0 ns    3.618
-seq_hold_fast                 >= 0 ns    0.3012
+seq_setup_slow                >= 0 ns    0.4621
+seq_hold_slow                 >= 0 ns    0.2371
+seq_setup_fast                >= 0 ns    0.7268
+seq_hold_fast                 >= 0 ns    0.2133
 reset_in_sleep                <= 0 bits  0       0      0       0      0
 blocked_access                <= 0 bits  0       0      0       0      0
 leak_ratio_recorded           <= 0.3                    0.2839
