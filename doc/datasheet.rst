@@ -119,9 +119,9 @@ flow and are listed under tt.
 
 .. include:: results_by_corner.rst
 
-The release run (REL: ``signoff run --release`` on a clean clone of
-ef3702d, the circuits of R10) passed every row, the lock and the faults
-except leak_ratio. The ss_tile configuration passed whole. leak_ratio
+The release run (REL2: ``signoff run --release`` on a clean clone of
+d4c157b, the circuits and benches of R10) passed every row, the lock and
+the faults except leak_ratio. The ss_tile configuration passed whole. leak_ratio
 could not stand as out of reach there, because signoff reads the lock's
 out_of_reach records as file paths.
 
