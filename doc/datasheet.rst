@@ -14,11 +14,11 @@ Unless a figure says otherwise, it comes from run **R10**: ``.ci/run`` on a
 clean clone of commit 68f2678 with an empty HOME, which runs ``signoff run``
 on both configurations. The plots come from run **P1**, ``make plots`` on a
 clean clone of commit edf6a4f, whose circuits and benches are those of R10,
-each plot naming its make target. In every bench that holds the array the 60 real
-cells are the extraction of the drawn tile (capacitance only) and the
-periphery is its schematic with estimated wire loads. Figures marked
-*schematic* come from benches that hold only the cell's schematic, and
-figures marked *model* from the SystemVerilog model.
+each plot naming its make target. In every bench that holds the array the
+60 real cells are the extraction of the drawn tile (capacitance only) and
+the periphery is its schematic with estimated wire loads. The leakage and
+SNM benches hold the cell's schematic, and the model's figures are named
+as the model's wherever they appear.
 
 Operating conditions
 --------------------
@@ -120,10 +120,10 @@ flow and are listed under tt.
 .. include:: results_by_corner.rst
 
 The release run (REL2: ``signoff run --release`` on a clean clone of
-d4c157b, the circuits and benches of R10) passed every row, the lock and
-the faults except leak_ratio. The ss_tile configuration passed whole. leak_ratio
-could not stand as out of reach there, because signoff reads the lock's
-out_of_reach records as file paths.
+d4c157b, the circuits and benches of R10) passed the lock, the faults and
+every row except leak_ratio, and the ss_tile configuration passed whole.
+leak_ratio could not stand as out of reach there, because signoff reads
+the lock's out_of_reach records as file paths.
 
 leak_ratio is out of reach with sg13_lv devices. The best cell leaks 504.1
 pA a bit at ff, 1.32 V, 85 C against 1775.8 pA for a minimum 6T cell of the
