@@ -1,16 +1,27 @@
-
 SHELL := /bin/bash
 comma := ,
-PY ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
+
+# every Python step runs in a virtual environment of the project's own, since
+# a fresh machine's python3 may be externally managed (PEP 668); signoff's
+# posts and commands call python3, so the environment leads PATH
+VENV := $(CURDIR)/build/venv
+PY := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
 
 .PHONY: all deps rtl gen regen test pytest signoff leak-sweep march gds tile-png rules clean
 
-all: rtl gen gds
+all: deps rtl gen gds
 
 # python packages imported here
-deps:
-	$(PY) -m pip install -q --disable-pip-version-check numpy scipy matplotlib pytest klayout
+PACKAGES := numpy scipy matplotlib pytest klayout
+deps: $(VENV)/installed
+
+$(VENV)/installed:
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PY) -m pip install -q --disable-pip-version-check $(PACKAGES)
+	echo $(PACKAGES) > $@
 
 # the sleep sequencer, compiled for ngspice's d_cosim (Icarus)
 rtl:
@@ -30,6 +41,8 @@ GEN := build/gen/array.sp build/gen/sram16x16.sp build/gen/march_host.sp build/g
   build/gen/periphery.sp
 
 gen: $(GEN)
+
+$(GEN): | $(VENV)/installed
 
 build/gen/array.sp: tools/gen_array.py
 	@mkdir -p build/gen
@@ -100,11 +113,11 @@ plot-leak: deps all
 	  $(foreach c,tt ff,$(foreach t,$(subst $(comma), ,$(LEAK_TEMPS)),$(c):$(PLOTS)/leak/spec/leak/$(c)_temp_$(t).0/post.log))
 
 # longer runs outside CI, recorded in doc/
-leak-sweep:
+leak-sweep: deps
 	$(PY) tools/leak_sweep.py
 
 # the drawn tile
-gds:
+gds: deps
 	@mkdir -p build/gds
 	$(PY) layout/ss_tile.py build/gds/ss_tile.gds
 
@@ -128,7 +141,7 @@ standby: all
 	    $(STANDBY)/$${c#*:}/post.log || exit 1; done
 
 # inv_1 leakage against its Liberty (DR-4)
-inv1-gate:
+inv1-gate: deps
 	$(PY) tools/inv1_gate.py
 
 # read window and crossings (doc/read_margin.rst, doc/crossings.rst); a
@@ -137,7 +150,7 @@ inv1-gate:
 CROSSINGS := $(shell awk -F'"' '/^name = / && c {printf "%s%s", s, $$2; s=","} /^\[\[corner\]\]/ {c=1; next} {c=0}' crossings/sram16x16.toml 2>/dev/null)
 CROSSING_BENCHES := leak snm tile read_path unit_read_path unit_sleepbuf seq_dcosim read
 
-rwl-delay:
+rwl-delay: deps
 	$(PY) tools/rwl_delay.py
 
 crossings: rtl
