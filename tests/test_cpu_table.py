@@ -45,3 +45,32 @@ def test_missing_runs_fail(tmp_path, make):
     out = subprocess.run([sys.executable, "tools/cpu_table.py", str(tmp_path / "empty")],
                          capture_output=True, text=True, cwd=Path(__file__).parents[1])
     assert out.returncode == 1
+
+
+def command(top, config, bench, name, text):
+    folder = top / config / "spec" / bench / name
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+
+
+def test_command_benches_are_counted(tmp_path):
+    command(tmp_path, "sram16x16", "model", "tt", "model: corner tt, tile extracted\n"
+            "access_ns = 0.87\nmodel: CPU 14.5 s (decoder 3.0 s, sense 1.5 s)\n")
+    command(tmp_path, "sram16x16", "seq_sim", "tt", "failures = 0\n"
+            "seq_sim: compile and run took 0.72 s of CPU, transcript in x\n")
+    command(tmp_path, "sram16x16", "seq_flow", "tt", "route_violations = 0\n"
+            "seq_flow: the flow and both timing sessions took 75.3 s of CPU, logs in y\n")
+    run(tmp_path, "sram16x16", "read", "ss", TAIL.format(a=50.0, e=55.5))
+    runs = cpu_table.table(tmp_path)
+    assert runs[("sram16x16", "model")] == [14.5]
+    assert runs[("sram16x16", "seq_sim")] == [0.72]
+    assert runs[("sram16x16", "seq_flow")] == [75.3]
+    out = subprocess.run([sys.executable, "tools/cpu_table.py", str(tmp_path)], capture_output=True,
+                         text=True, cwd=Path(__file__).parents[1])
+    assert out.returncode == 0
+    assert float(out.stdout.splitlines()[-1].split()[-1]) == pytest.approx(14.5 + 0.72 + 75.3 + 55.5, abs=1)
+
+
+def test_command_without_its_cpu_line_is_counted_apart(tmp_path):
+    command(tmp_path, "sram16x16", "model", "ff", "model: corner ff\nmodel: ngspice failed\n")
+    assert cpu_table.table(tmp_path)[("sram16x16", "model")] == [None]
