@@ -78,6 +78,16 @@ circuits and figures otherwise) took **10,055 s** in 23.5 minutes, with
 march 6,239 s and sleep 2,822 s: the same decks moved by 3 to 5 % between
 the two runs.
 
+R12 (fa70503: the Python steps in the Makefile's virtual environment and
+the lock's new records, the same circuits and decks) took **15,386 s** in
+35.9 minutes on 8 cores, with march 9,546 s and sleep 4,180 s, over the
+12,000 s ceiling. The decks did the same work: the march at ss, 0.9 V took
+the same 38,901 Newton iterations as in R7, in 928 s, and the ten march
+runs took 870 to 1,050 s each against 504 to 648 s in R5; against R10 the
+march took 1.53 times as long (9,546 s against 6,239 s). The host ran that
+much slower that day; R11, the same commit with
+scratch runs beside it on the machine, took 15,953 s.
+
 ``make plots`` (run P1 on a clean clone of edf6a4f: the read at ss, the
 sleep bench at ss, 12 leak runs, the march at tt at both supplies) took
 1,868 s of CPU and 19.8 minutes; it is outside CI.

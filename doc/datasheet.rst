@@ -122,8 +122,13 @@ flow and are listed under tt.
 The release run (REL2: ``signoff run --release`` on a clean clone of
 d4c157b, the circuits and benches of R10) passed the lock, the faults and
 every row except leak_ratio, and the ss_tile configuration passed whole.
-leak_ratio could not stand as out of reach there, because signoff reads
-the lock's out_of_reach records as file paths.
+leak_ratio showed an error there in place of standing as out of reach,
+because the lock then gave its out_of_reach records as sentences and
+signoff reads them as the paths of record files; the lock now names four
+record files, and the row stands as unmet and out of reach. At REL3
+(``signoff run --release`` on a clean clone of fa70503, the same circuits
+and benches) sram16x16 gave SIGNOFF OPEN, not signed off, with leak_ratio
+its one open item, and ss_tile SIGNOFF PASS.
 
 leak_ratio is out of reach with sg13_lv devices. The best cell leaks 504.1
 pA a bit at ff, 1.32 V, 85 C against 1775.8 pA for a minimum 6T cell of the
