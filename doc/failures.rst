@@ -190,3 +190,51 @@ Simulation cost, second stage
     input delays are the macro's own (max 9 ns, min 0.3 ns after the rising
     edge); the tightest path is then CE to the READY flop, 0.46 ns at slow
     (R10).
+
+Retention sleep, first part (not landed)
+----------------------------------------
+
+Met while building the retention sleep of issue 11, which stays on the
+branch ``retention-wip``. Every figure below is from the schematic
+periphery with the extracted tile, in scratch runs of that stage that were
+not kept.
+
+17. **With the periphery behind its header, whole-macro runs stopped with
+    "timestep too small, cause unrecorded".** Not mended; the reason this
+    stage is not landed. Damped trapezoidal steps (xmu 0.4, reltol 2e-3)
+    stopped about one run in four, at random corners and events: the march
+    at sf at 322 and 497 ns and at ss, 1.32 V in the power-up ramp
+    (1.87 ns), the sleep bench at ff at 66 ns and 1.39 us, the deep_sleep
+    bench at ff at 66 ns. A 0.25 ns step bound,
+    reltol 1e-3, gmin, rshunt, a 10 kohm bleeder from VDDP to VSS, a wider
+    or fingered header and ideal gate drive each left runs that stopped. A
+    57 ohm resistor with 0.7 pF in place of the header stopped the march at
+    ss, 1.32 V the same way; that deck ran with a static header, with plain
+    trapezoidal steps, with Gear steps and with a 0.05 ns bound, so each
+    change only moves the stops. At a stop Newton fails at every step from
+    0.2 ns down to 1e-21 s, 100 iterations each (itl4 takes effect only in
+    ``.option``; 400 gave the same stop). Gear steps with the light-sleep
+    stage's bounds (1 ns, 5 ns where the clock stops) ran the march at ss
+    and sf and the sleep bench at ff and tt, but stopped the deep_sleep
+    bench at ss and ff near its second entry (1.37 and 1.39 us), and the
+    Gear march took about twice the CPU of the damped trapezoidal one. The
+    deep_sleep bench at ss with the final header ran through with Gear or
+    damped trapezoidal steps at a 0.25 ns bound (1,223 and 1,053 s) and
+    stopped with Gear at 1 ns (1.66 us).
+    Likely cause, not proven: VDDP is now a node, about 1 pF behind the
+    header's 60 to 100 ohm, a time constant well under the step, and the
+    periphery's current through the header drives it; with an ideal supply,
+    or a 1 ohm resistor, that drive is too small to matter.
+18. **A header of W 24 and 36 um let the written '1' fall to 0.716 V.** The
+    march at ss, 0.9 V on a scratch copy: no bit wrong, but the least
+    written '1' node of the probed cells 0.716 V against 0.870 V with the
+    periphery on VDD. Cause: a write's drivers and precharges draw their
+    peak through the header, and VDDP sagged under it. Fix: a
+    second step of W 150 um in fingers (ng = 30), 0.872 V. Its off current
+    is the price: 1.22 nA at tt, 37 C and 44.5 nA at ff, 85 C from VDD in
+    retention sleep, against 0.10 and 2.7 nA with the narrow header.
+19. **The wake's in-rush passed a read's peak at ff.** With a first step of
+    W 24 um the peak VDD current of the wake was 1.12 to 1.18 times the
+    largest read's after it at ff (deep_sleep), 1.06 at fs
+    and 1.00 at ss. Cause: the first step sets the in-rush, and the fast
+    corner's PMOS is the strongest. Fix: W 18 um (ng = 4), its in-rush not yet measured.
