@@ -70,10 +70,10 @@ regen: gen
 	cp build/gen/periphery.sp benches/model/
 
 # tests and sign-off
-pytest:
+pytest: deps
 	$(PY) -m pytest -q
 
-signoff:
+signoff: deps
 	@for c in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
@@ -153,7 +153,7 @@ CROSSING_BENCHES := leak snm tile read_path unit_read_path unit_sleepbuf seq_dco
 rwl-delay: deps
 	$(PY) tools/rwl_delay.py
 
-crossings: rtl
+crossings: deps rtl
 	@mkdir -p build/crossings
 	@for b in $(CROSSING_BENCHES); do \
 	  echo "== $$b"; \
