@@ -86,7 +86,8 @@ the same 38,901 Newton iterations as in R7, in 928 s, and the ten march
 runs took 870 to 1,050 s each against 504 to 648 s in R5; against R10 the
 march took 1.53 times as long (9,546 s against 6,239 s). The host ran that
 much slower that day; R11, the same commit with
-scratch runs beside it on the machine, took 15,953 s.
+scratch runs beside it on the machine, took 15,953 s, and R13 (847e716,
+the same decks) 15,326 s.
 
 ``make plots`` (run P1 on a clean clone of edf6a4f: the read at ss, the
 sleep bench at ss, 12 leak runs, the march at tt at both supplies) took
