@@ -90,14 +90,19 @@ march: deps all
 # datasheet plots, each from its own run named in its title
 PLOTS := build/plots
 LEAK_TEMPS := -20,0,20,40,60,85
-.PHONY: plots plot-read plot-wake plot-leak
-plots: plot-read plot-wake plot-leak tile-png
+.PHONY: plots plot-read plot-wake plot-leak plot-powerup
+plots: plot-read plot-wake plot-leak plot-powerup tile-png
 	$(MAKE) march MARCH_PNG=doc/march_tt.png
 
 plot-read: deps all
 	signoff sim signoff/sram16x16.toml read --corner ss --at vdd=0.9 --out $(PLOTS)/read
 	$(PY) tools/plot_read.py $(PLOTS)/read/spec/read/ss_vdd_0.9/read.txt doc/read_ss.png \
 	  "make plot-read: signoff sim read, ss, 0.9 V, -20 C (extracted tile)"
+
+plot-powerup: deps all
+	signoff sim signoff/sram16x16.toml read --corner ss --at vdd=0.9 --samples 0 --out $(PLOTS)/powerup
+	$(PY) tools/plot_powerup.py $(PLOTS)/powerup/spec/read/ss_vdd_0.9/read.txt doc/powerup_ss.png \
+	  "make plot-powerup: signoff sim read, ss, 0.9 V, -20 C (schematic periphery, extracted tile)"
 
 plot-wake: deps all
 	signoff sim signoff/sram16x16.toml sleep --corner ss --out $(PLOTS)/wake

@@ -154,7 +154,8 @@ XCR15 rwl15 0 cparasitic c=14f
 XCK15 wwl15 rwl15 cparasitic c=3.5f
 
 * sleep gates awake
-XSB s_req s sb vdd 0 sleep_buffer
+* ISO and the header's gate unused here
+XSB s_req 0 0 s sb iso isob pg_n vdd 0 sleep_buffer
 
 * column pair: column 0 read, column 1 its neighbour, read alike
 XT0 wbl0 rbl0 wblb0 wbl1 rbl1 wblb1 wwl0 rwl0 wwl1 rwl1 s sb vdd 0 ss_tile
@@ -182,10 +183,11 @@ XH3 wd1 wblb1 vdd 0 blhold
 
 * column periphery
 XPC0 pch_n park rbl0 vdd 0 precharge
-XRS0 rbl0 ren q0 vdd 0 read_sense
+* ISOB high: the latch clear is off
+XRS0 rbl0 ren vdd q0 vdd 0 read_sense
 XQL0 q0 vddl 0 qload
 XPC1 pch_n park rbl1 vdd 0 precharge
-XRS1 rbl1 ren q1 vdd 0 read_sense
+XRS1 rbl1 ren vdd q1 vdd 0 read_sense
 XQL1 q1 vddl 0 qload
 
 * stored states: only row 15 of column 0 holds 1, so no other read port

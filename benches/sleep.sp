@@ -3,9 +3,23 @@ sleep: retention over 1 us of sleep, wake to the first read, reset in a sleep, b
 .include $ROOT/benches/inc/qload.sp
 
 * supplies ramp from 0 V: at ss the operating point of the latches and
-* cells failed or fell back to a transient
-VDD vdd 0 PWL(0 0 2n {vdd})
-VDDL vddl 0 PWL(0 0 2n {vdd})
+* cells failed or fell back to a transient. A point every 0.1 ns to 5 ns,
+* since each is a breakpoint: one segment let the step grow to 0.4 ns
+* where every latch first switches
+VDD vdd 0 PWL(0 0 0.1n {0.05*vdd} 0.2n {0.10*vdd} 0.3n {0.15*vdd} 0.4n {0.20*vdd} 0.5n {0.25*vdd} 0.6n {0.30*vdd} 0.7n {0.35*vdd}
++ 0.8n {0.40*vdd} 0.9n {0.45*vdd} 1.0n {0.50*vdd} 1.1n {0.55*vdd} 1.2n {0.60*vdd} 1.3n {0.65*vdd} 1.4n {0.70*vdd} 1.5n {0.75*vdd}
++ 1.6n {0.80*vdd} 1.7n {0.85*vdd} 1.8n {0.90*vdd} 1.9n {0.95*vdd} 2.0n {vdd} 2.1n {vdd} 2.2n {vdd} 2.3n {vdd}
++ 2.4n {vdd} 2.5n {vdd} 2.6n {vdd} 2.7n {vdd} 2.8n {vdd} 2.9n {vdd} 3.0n {vdd} 3.1n {vdd}
++ 3.2n {vdd} 3.3n {vdd} 3.4n {vdd} 3.5n {vdd} 3.6n {vdd} 3.7n {vdd} 3.8n {vdd} 3.9n {vdd}
++ 4.0n {vdd} 4.1n {vdd} 4.2n {vdd} 4.3n {vdd} 4.4n {vdd} 4.5n {vdd} 4.6n {vdd} 4.7n {vdd}
++ 4.8n {vdd} 4.9n {vdd} 5.0n {vdd})
+VDDL vddl 0 PWL(0 0 0.1n {0.05*vdd} 0.2n {0.10*vdd} 0.3n {0.15*vdd} 0.4n {0.20*vdd} 0.5n {0.25*vdd} 0.6n {0.30*vdd} 0.7n {0.35*vdd}
++ 0.8n {0.40*vdd} 0.9n {0.45*vdd} 1.0n {0.50*vdd} 1.1n {0.55*vdd} 1.2n {0.60*vdd} 1.3n {0.65*vdd} 1.4n {0.70*vdd} 1.5n {0.75*vdd}
++ 1.6n {0.80*vdd} 1.7n {0.85*vdd} 1.8n {0.90*vdd} 1.9n {0.95*vdd} 2.0n {vdd} 2.1n {vdd} 2.2n {vdd} 2.3n {vdd}
++ 2.4n {vdd} 2.5n {vdd} 2.6n {vdd} 2.7n {vdd} 2.8n {vdd} 2.9n {vdd} 3.0n {vdd} 3.1n {vdd}
++ 3.2n {vdd} 3.3n {vdd} 3.4n {vdd} 3.5n {vdd} 3.6n {vdd} 3.7n {vdd} 3.8n {vdd} 3.9n {vdd}
++ 4.0n {vdd} 4.1n {vdd} 4.2n {vdd} 4.3n {vdd} 4.4n {vdd} 4.5n {vdd} 4.6n {vdd} 4.7n {vdd}
++ 4.8n {vdd} 4.9n {vdd} 5.0n {vdd})
 
 * clock, typed out in .control. The host stops it, held low, for 950 ns of
 * the first sleep, as an always-on host gates its clock while the memory
@@ -107,16 +121,17 @@ let vd = $&vdd_c
 *   139-141  SLEEP_REQ = 1: parked at 139, S_REQ high from 140;
 *            RST_N low 1415-1417 ns, in the middle of that sleep (DR-2)
 *   140-142  forced write of 0x5555 (the complement) to word 3 (0xAAAA)
-*   142      first edge after the reset: READY rises
-*   143-144  read words 14 (every Q bit changes) and 3
+*   142      first edge after the reset: READY rises, ISO falls
+*   143-144  read words 14 and 3 (Q is 0 after the reset)
 *   145-147  SLEEP_REQ = 1: parked at 145, S_REQ high from 146
 *   146-148  forced write of 0x5555 (the complement) to word 5 (0xAAAA)
 *   148      SLEEP_REQ = 0: the wake edge
 *   149      read word 5 (0xAAAA)
 *   150-151  SLEEP_REQ = 1: parked at 150, S_REQ high from 151;
 *            RST_N low 1515-1517 ns
-*   151-152  forced read of word 12 (0x5555): Q must keep word 5's 0xAAAA
-*   152      first edge after the reset (SLEEP_REQ = 0): READY rises
+*   151-152  forced read of word 12 (0x5555): Q keeps word 5's 0xAAAA
+*            until the reset, then stays at the reset's 0
+*   152      first edge after the reset (SLEEP_REQ = 0): READY rises, ISO falls
 *   153      read word 12 (0x5555)
 * one entry per edge: op (0 idle, 1 write, 2 read), word, sleep_req, fc
 * (forced: CE past the READY gate), iv (write the complement)
@@ -299,17 +314,78 @@ save v(vdd) v(clk) v(ce) v(we) v(a0) v(a1) v(a2) v(a3) v(rst_n) v(ready) v(xm.s_
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(xm.xtop.xarr.xt7_7.xc00_q) v(xm.xtop.xarr.xt7_7.xc00_qb) v(xm.xtop.xarr.xt7_7.xc01_q) v(xm.xtop.xarr.xt7_7.xc01_qb)
 + v(xm.xtop.xarr.xt7_7.xc10_q) v(xm.xtop.xarr.xt7_7.xc10_qb) v(xm.xtop.xarr.xt7_7.xc11_q) v(xm.xtop.xarr.xt7_7.xc11_qb)
++ v(xm.xtop.iso) i(vdd)
+* latch storage pairs, sampled where ISO falls
+save xm.xtop.xwd0.m xm.xtop.xwd0.m2 xm.xtop.xwd0.a xm.xtop.xwd0.b xm.xtop.xwd1.m xm.xtop.xwd1.m2
++ xm.xtop.xwd1.a xm.xtop.xwd1.b xm.xtop.xwd2.m xm.xtop.xwd2.m2 xm.xtop.xwd2.a xm.xtop.xwd2.b
++ xm.xtop.xwd3.m xm.xtop.xwd3.m2 xm.xtop.xwd3.a xm.xtop.xwd3.b xm.xtop.xwd4.m xm.xtop.xwd4.m2
++ xm.xtop.xwd4.a xm.xtop.xwd4.b xm.xtop.xwd5.m xm.xtop.xwd5.m2 xm.xtop.xwd5.a xm.xtop.xwd5.b
++ xm.xtop.xwd6.m xm.xtop.xwd6.m2 xm.xtop.xwd6.a xm.xtop.xwd6.b xm.xtop.xwd7.m xm.xtop.xwd7.m2
++ xm.xtop.xwd7.a xm.xtop.xwd7.b xm.xtop.xwd8.m xm.xtop.xwd8.m2 xm.xtop.xwd8.a xm.xtop.xwd8.b
++ xm.xtop.xwd9.m xm.xtop.xwd9.m2 xm.xtop.xwd9.a xm.xtop.xwd9.b xm.xtop.xwd10.m xm.xtop.xwd10.m2
++ xm.xtop.xwd10.a xm.xtop.xwd10.b xm.xtop.xwd11.m xm.xtop.xwd11.m2 xm.xtop.xwd11.a xm.xtop.xwd11.b
++ xm.xtop.xwd12.m xm.xtop.xwd12.m2 xm.xtop.xwd12.a xm.xtop.xwd12.b xm.xtop.xwd13.m xm.xtop.xwd13.m2
++ xm.xtop.xwd13.a xm.xtop.xwd13.b xm.xtop.xwd14.m xm.xtop.xwd14.m2 xm.xtop.xwd14.a xm.xtop.xwd14.b
++ xm.xtop.xwd15.m xm.xtop.xwd15.m2 xm.xtop.xwd15.a xm.xtop.xwd15.b xm.xtop.xrs0.x xm.xtop.xrs0.y
++ xm.xtop.xrs1.x xm.xtop.xrs1.y xm.xtop.xrs2.x xm.xtop.xrs2.y xm.xtop.xrs3.x xm.xtop.xrs3.y
++ xm.xtop.xrs4.x xm.xtop.xrs4.y xm.xtop.xrs5.x xm.xtop.xrs5.y xm.xtop.xrs6.x xm.xtop.xrs6.y
++ xm.xtop.xrs7.x xm.xtop.xrs7.y xm.xtop.xrs8.x xm.xtop.xrs8.y xm.xtop.xrs9.x xm.xtop.xrs9.y
++ xm.xtop.xrs10.x xm.xtop.xrs10.y xm.xtop.xrs11.x xm.xtop.xrs11.y xm.xtop.xrs12.x xm.xtop.xrs12.y
++ xm.xtop.xrs13.x xm.xtop.xrs13.y xm.xtop.xrs14.x xm.xtop.xrs14.y xm.xtop.xrs15.x xm.xtop.xrs15.y
++ xm.xtop.xctl.cex xm.xtop.xctl.cel xm.xtop.xctl.welb xm.xtop.xctl.wel xm.xtop.xctl.acx xm.xtop.xctl.accl
++ xm.xtop.xctl.a0x xm.xtop.xctl.a0y xm.xtop.xctl.a1x xm.xtop.xctl.a1y xm.xtop.xctl.a2x xm.xtop.xctl.a2y
++ xm.xtop.xctl.a3x xm.xtop.xctl.a3y
 * stop after edge 153's cycle
 * reltol above the configuration's 1e-4, which is set for the leak bench's
-* pA. Plain trap rang at the 200 ohm input nodes in the power-up ramp and
-* stopped at ss, so it is damped by xmu 0.4. The 5 ns step bound is for the
-* stopped clock
-option reltol=2e-3 klu method=trap xmu=0.4
-tran 100p 1540n 0 5n
+* pA. Gear steps at XSPICE's trtol of 1, and rshunt 1e9 (1 Gohm from every
+* node to ground, about 1 nA a node) for the floating stack nodes: without
+* them Newton failed once where sixteen sense loops switch together and
+* never recovered (doc/failures.rst). reset_idd_ua includes the shunts.
+* The 0.2 ns step bound holds through the stopped clock too: with 5 ns the
+* step doubled to 0.36 ns before a read's sense trip and the run stopped
+option reltol=2e-3 klu method=gear rshunt=1e9
+tran 100p 1540n 0 0.2n
 rusage all
 wrdata sleep.txt v(vdd) v(clk) v(ce) v(we) v(a0) v(a1) v(a2) v(a3) v(rst_n) v(ready) v(xm.s_req) v(xm.xtop.s)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(xm.xtop.xarr.xt7_7.xc00_q) v(xm.xtop.xarr.xt7_7.xc00_qb) v(xm.xtop.xarr.xt7_7.xc01_q) v(xm.xtop.xarr.xt7_7.xc01_qb)
 + v(xm.xtop.xarr.xt7_7.xc10_q) v(xm.xtop.xarr.xt7_7.xc10_qb) v(xm.xtop.xarr.xt7_7.xc11_q) v(xm.xtop.xarr.xt7_7.xc11_qb)
++ v(xm.xtop.iso) i(vdd)
+* latches at each fall of ISO, while ISO is still high: one sample a reset
+let v90 = 0.9 * vd
+echo "vdd $&vd" > latch.txt
+let k = 1
+while k le 3
+  unlet tiso
+  meas tran tiso when v(xm.xtop.iso)=$&v90 fall=$&k
+  echo "sample $&tiso" >> latch.txt
+  unlet vn
+  meas tran vn find v(xm.xtop.iso) at=$&tiso
+  echo "iso $&vn" >> latch.txt
+  foreach n xm.xtop.xwd0.m xm.xtop.xwd0.m2 xm.xtop.xwd0.a xm.xtop.xwd0.b xm.xtop.xwd1.m xm.xtop.xwd1.m2
++ xm.xtop.xwd1.a xm.xtop.xwd1.b xm.xtop.xwd2.m xm.xtop.xwd2.m2 xm.xtop.xwd2.a xm.xtop.xwd2.b
++ xm.xtop.xwd3.m xm.xtop.xwd3.m2 xm.xtop.xwd3.a xm.xtop.xwd3.b xm.xtop.xwd4.m xm.xtop.xwd4.m2
++ xm.xtop.xwd4.a xm.xtop.xwd4.b xm.xtop.xwd5.m xm.xtop.xwd5.m2 xm.xtop.xwd5.a xm.xtop.xwd5.b
++ xm.xtop.xwd6.m xm.xtop.xwd6.m2 xm.xtop.xwd6.a xm.xtop.xwd6.b xm.xtop.xwd7.m xm.xtop.xwd7.m2
++ xm.xtop.xwd7.a xm.xtop.xwd7.b xm.xtop.xwd8.m xm.xtop.xwd8.m2 xm.xtop.xwd8.a xm.xtop.xwd8.b
++ xm.xtop.xwd9.m xm.xtop.xwd9.m2 xm.xtop.xwd9.a xm.xtop.xwd9.b xm.xtop.xwd10.m xm.xtop.xwd10.m2
++ xm.xtop.xwd10.a xm.xtop.xwd10.b xm.xtop.xwd11.m xm.xtop.xwd11.m2 xm.xtop.xwd11.a xm.xtop.xwd11.b
++ xm.xtop.xwd12.m xm.xtop.xwd12.m2 xm.xtop.xwd12.a xm.xtop.xwd12.b xm.xtop.xwd13.m xm.xtop.xwd13.m2
++ xm.xtop.xwd13.a xm.xtop.xwd13.b xm.xtop.xwd14.m xm.xtop.xwd14.m2 xm.xtop.xwd14.a xm.xtop.xwd14.b
++ xm.xtop.xwd15.m xm.xtop.xwd15.m2 xm.xtop.xwd15.a xm.xtop.xwd15.b xm.xtop.xrs0.x xm.xtop.xrs0.y
++ xm.xtop.xrs1.x xm.xtop.xrs1.y xm.xtop.xrs2.x xm.xtop.xrs2.y xm.xtop.xrs3.x xm.xtop.xrs3.y
++ xm.xtop.xrs4.x xm.xtop.xrs4.y xm.xtop.xrs5.x xm.xtop.xrs5.y xm.xtop.xrs6.x xm.xtop.xrs6.y
++ xm.xtop.xrs7.x xm.xtop.xrs7.y xm.xtop.xrs8.x xm.xtop.xrs8.y xm.xtop.xrs9.x xm.xtop.xrs9.y
++ xm.xtop.xrs10.x xm.xtop.xrs10.y xm.xtop.xrs11.x xm.xtop.xrs11.y xm.xtop.xrs12.x xm.xtop.xrs12.y
++ xm.xtop.xrs13.x xm.xtop.xrs13.y xm.xtop.xrs14.x xm.xtop.xrs14.y xm.xtop.xrs15.x xm.xtop.xrs15.y
++ xm.xtop.xctl.cex xm.xtop.xctl.cel xm.xtop.xctl.welb xm.xtop.xctl.wel xm.xtop.xctl.acx xm.xtop.xctl.accl
++ xm.xtop.xctl.a0x xm.xtop.xctl.a0y xm.xtop.xctl.a1x xm.xtop.xctl.a1y xm.xtop.xctl.a2x xm.xtop.xctl.a2y
++ xm.xtop.xctl.a3x xm.xtop.xctl.a3y
+    unlet vn
+    meas tran vn find v($n) at=$&tiso
+    echo "$n $&vn" >> latch.txt
+  end
+  let k = k + 1
+end
 .endc
 .end

@@ -86,7 +86,8 @@ XCR1 rwl1 0 cparasitic c=14f
 XCK1 wwl1 rwl1 cparasitic c=3.5f
 
 * sleep buffer, loads of the other 252 cells
-XSB s_req s sb vdd 0 sleep_buffer
+* ISO and the header's gate unused here
+XSB s_req 0 0 s sb iso isob pg_n vdd 0 sleep_buffer
 XLS vdd s vdd vdd sg13_lv_pmos w=75.6u l=1.0u as=25.7p ad=25.7p ps=151.9u pd=151.9u
 XLSB 0 sb 0 0 sg13_lv_nmos w=226.8u l=0.13u as=77.1p ad=77.1p ps=454.3u pd=454.3u
 XCS s 0 cparasitic c=246f
@@ -112,10 +113,11 @@ XKB1 rbl1 wblb1 cparasitic c=4.9f
 
 * column periphery
 XPC0 pch_n park rbl0 vdd 0 precharge
-XRS0 rbl0 ren q0 vdd 0 read_sense
+* ISOB high: the latch clear is off
+XRS0 rbl0 ren vdd q0 vdd 0 read_sense
 XQL0 q0 vddl 0 qload
 XPC1 pch_n park rbl1 vdd 0 precharge
-XRS1 rbl1 ren q1 vdd 0 read_sense
+XRS1 rbl1 ren vdd q1 vdd 0 read_sense
 XQL1 q1 vddl 0 qload
 
 .control

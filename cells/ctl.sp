@@ -1,18 +1,22 @@
 * ctl: control block of the sram16x16 macro
-.subckt ctl CLK CE WE A0 A1 A2 A3 ACC_EN PARK AL0 AL1 AL2 AL3 ENB WEN WENB REN PCH_N CKI CKIB PRK VDD VSS
+.subckt ctl CLK CE WE A0 A1 A2 A3 ACC_EN PARK ISO AL0 AL1 AL2 AL3 ENB WEN WENB REN PCH_N CKI CKIB PRK ISOB VDD VSS
 
 * clock inverter
 * CLKB: latch enable, PCH_N and CKI gates, about 10 fF
 XMN1 CLKB CLK VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP1 CLKB CLK VDD VDD sg13_lv_pmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* latch enable, OPEN = !CLK & ENB
+* latch enable, OPEN = !CLK & ENB & !ISO
 * The latches reopen only once ENB is back high, so a new address never
-* reaches the row decoder while a row is still enabled.
+* reaches the row decoder while a row is still enabled. ISO keeps them
+* closed, because an open latch closing at the edge where ISO falls has no
+* time left to clear.
 * ENB next to the output, it arrives last
 XMN3 OPENB ENB o1 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.06p ad=0.204p ps=0.8u pd=1.88u
-XMN4 o1 CLKB VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.06p ps=1.88u pd=0.8u
+XMN4 o1 CLKB o2 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.06p ad=0.06p ps=0.8u pd=0.8u
+XMN6 o2 ISOB VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.06p ps=1.88u pd=0.8u
 XMP3 OPENB ENB VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMP6 OPENB ISOB VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * strong: closes the latches at the rising edge (hold)
 XMP4 OPENB CLKB VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 * OPEN: 14 latch enables, 5 fF
@@ -33,11 +37,14 @@ XMN13 ce4 ce2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.03p ps=1.28u pd
 * forward inverter
 XMN14 CEL cex VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMP14 CEL cex VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* feedback, minimum so it never fights
+* feedback NAND(CEL, ISOB)
+* ISO clears the latch to cex = 1; it is closed while ISO is high
 XMP15 ce5 CEL VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.015p ps=0.98u pd=0.35u
-XMP16 cex OPEN ce5 VDD sg13_lv_pmos w=0.15u l=0.13u as=0.015p ad=0.051p ps=0.35u pd=0.98u
+XMP17 ce5 ISOB VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.03p ps=1.28u pd=0.5u
+XMP16 cex OPEN ce5 VDD sg13_lv_pmos w=0.3u l=0.13u as=0.03p ad=0.102p ps=0.5u pd=1.28u
 XMN15 cex OPENB ce6 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.015p ad=0.051p ps=0.35u pd=0.98u
-XMN16 ce6 CEL VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.015p ps=0.98u pd=0.35u
+XMN16 ce6 CEL ce7 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.015p ad=0.015p ps=0.35u pd=0.35u
+XMN17 ce7 ISOB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.015p ps=0.98u pd=0.35u
 
 * input latch WE -> WEL
 XMN20 we1 WE VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -52,11 +59,13 @@ XMN23 we4 we2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.03p ps=1.28u pd
 * forward inverter
 XMN24 WEL WELB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMP24 WEL WELB VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* feedback
+* feedback NAND with ISOB
 XMP25 we5 WEL VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.015p ps=0.98u pd=0.35u
-XMP26 WELB OPEN we5 VDD sg13_lv_pmos w=0.15u l=0.13u as=0.015p ad=0.051p ps=0.35u pd=0.98u
+XMP27 we5 ISOB VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.03p ps=1.28u pd=0.5u
+XMP26 WELB OPEN we5 VDD sg13_lv_pmos w=0.3u l=0.13u as=0.03p ad=0.102p ps=0.5u pd=1.28u
 XMN25 WELB OPENB we6 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.015p ad=0.051p ps=0.35u pd=0.98u
-XMN26 we6 WEL VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.015p ps=0.98u pd=0.35u
+XMN26 we6 WEL we7 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.015p ad=0.015p ps=0.35u pd=0.35u
+XMN27 we7 ISOB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.015p ps=0.98u pd=0.35u
 
 * input latch ACC_EN -> ACCL
 * Six inverters of delay, because the sequencer's flop changes ACC_EN only
@@ -81,11 +90,13 @@ XMN37 ac8 ac6 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.03p ps=1.28u pd
 * forward inverter
 XMN38 ACCL acx VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMP38 ACCL acx VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* feedback
+* feedback NAND with ISOB
 XMP39 ac9 ACCL VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.015p ps=0.98u pd=0.35u
-XMP40 acx OPEN ac9 VDD sg13_lv_pmos w=0.15u l=0.13u as=0.015p ad=0.051p ps=0.35u pd=0.98u
+XMP41 ac9 ISOB VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.03p ps=1.28u pd=0.5u
+XMP40 acx OPEN ac9 VDD sg13_lv_pmos w=0.3u l=0.13u as=0.03p ad=0.102p ps=0.5u pd=1.28u
 XMN39 acx OPENB ac10 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.015p ad=0.051p ps=0.35u pd=0.98u
-XMN40 ac10 ACCL VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.015p ps=0.98u pd=0.35u
+XMN40 ac10 ACCL ac11 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.015p ad=0.015p ps=0.35u pd=0.35u
+XMN41 ac11 ISOB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.015p ps=0.98u pd=0.35u
 
 * input latches A0..A3 -> AL0..AL3
 * output inverter W 0.3/0.6: 30 um of wire to row_dec, 5 fF
@@ -100,10 +111,13 @@ XMN52 a0x OPEN a04 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.03p ad=0.102p ps=0.5u pd
 XMN53 a04 a02 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.03p ps=1.28u pd=0.5u
 XMN54 a0y a0x VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMP54 a0y a0x VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* feedback NAND with ISOB
 XMP55 a05 a0y VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.015p ps=0.98u pd=0.35u
-XMP56 a0x OPEN a05 VDD sg13_lv_pmos w=0.15u l=0.13u as=0.015p ad=0.051p ps=0.35u pd=0.98u
+XMP58 a05 ISOB VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.03p ps=1.28u pd=0.5u
+XMP56 a0x OPEN a05 VDD sg13_lv_pmos w=0.3u l=0.13u as=0.03p ad=0.102p ps=0.5u pd=1.28u
 XMN55 a0x OPENB a06 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.015p ad=0.051p ps=0.35u pd=0.98u
-XMN56 a06 a0y VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.015p ps=0.98u pd=0.35u
+XMN56 a06 a0y a07 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.015p ad=0.015p ps=0.35u pd=0.35u
+XMN58 a07 ISOB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.015p ps=0.98u pd=0.35u
 XMN57 AL0 a0x VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMP57 AL0 a0x VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * A1
@@ -117,10 +131,13 @@ XMN62 a1x OPEN a14 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.03p ad=0.102p ps=0.5u pd
 XMN63 a14 a12 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.03p ps=1.28u pd=0.5u
 XMN64 a1y a1x VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMP64 a1y a1x VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* feedback NAND with ISOB
 XMP65 a15 a1y VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.015p ps=0.98u pd=0.35u
-XMP66 a1x OPEN a15 VDD sg13_lv_pmos w=0.15u l=0.13u as=0.015p ad=0.051p ps=0.35u pd=0.98u
+XMP68 a15 ISOB VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.03p ps=1.28u pd=0.5u
+XMP66 a1x OPEN a15 VDD sg13_lv_pmos w=0.3u l=0.13u as=0.03p ad=0.102p ps=0.5u pd=1.28u
 XMN65 a1x OPENB a16 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.015p ad=0.051p ps=0.35u pd=0.98u
-XMN66 a16 a1y VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.015p ps=0.98u pd=0.35u
+XMN66 a16 a1y a17 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.015p ad=0.015p ps=0.35u pd=0.35u
+XMN68 a17 ISOB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.015p ps=0.98u pd=0.35u
 XMN67 AL1 a1x VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMP67 AL1 a1x VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * A2
@@ -134,10 +151,13 @@ XMN72 a2x OPEN a24 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.03p ad=0.102p ps=0.5u pd
 XMN73 a24 a22 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.03p ps=1.28u pd=0.5u
 XMN74 a2y a2x VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMP74 a2y a2x VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* feedback NAND with ISOB
 XMP75 a25 a2y VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.015p ps=0.98u pd=0.35u
-XMP76 a2x OPEN a25 VDD sg13_lv_pmos w=0.15u l=0.13u as=0.015p ad=0.051p ps=0.35u pd=0.98u
+XMP78 a25 ISOB VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.03p ps=1.28u pd=0.5u
+XMP76 a2x OPEN a25 VDD sg13_lv_pmos w=0.3u l=0.13u as=0.03p ad=0.102p ps=0.5u pd=1.28u
 XMN75 a2x OPENB a26 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.015p ad=0.051p ps=0.35u pd=0.98u
-XMN76 a26 a2y VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.015p ps=0.98u pd=0.35u
+XMN76 a26 a2y a27 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.015p ad=0.015p ps=0.35u pd=0.35u
+XMN78 a27 ISOB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.015p ps=0.98u pd=0.35u
 XMN77 AL2 a2x VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMP77 AL2 a2x VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * A3
@@ -151,10 +171,13 @@ XMN82 a3x OPEN a34 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.03p ad=0.102p ps=0.5u pd
 XMN83 a34 a32 VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.03p ps=1.28u pd=0.5u
 XMN84 a3y a3x VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMP84 a3y a3x VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* feedback NAND with ISOB
 XMP85 a35 a3y VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.015p ps=0.98u pd=0.35u
-XMP86 a3x OPEN a35 VDD sg13_lv_pmos w=0.15u l=0.13u as=0.015p ad=0.051p ps=0.35u pd=0.98u
+XMP88 a35 ISOB VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.03p ps=1.28u pd=0.5u
+XMP86 a3x OPEN a35 VDD sg13_lv_pmos w=0.3u l=0.13u as=0.03p ad=0.102p ps=0.5u pd=1.28u
 XMN85 a3x OPENB a36 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.015p ad=0.051p ps=0.35u pd=0.98u
-XMN86 a36 a3y VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.015p ps=0.98u pd=0.35u
+XMN86 a36 a3y a37 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.015p ad=0.015p ps=0.35u pd=0.35u
+XMN88 a37 ISOB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.015p ps=0.98u pd=0.35u
 XMN87 AL3 a3x VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMP87 AL3 a3x VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
@@ -212,9 +235,14 @@ XMN109 rd4 rd3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u
 XMP109 rd4 rd3 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMN112 RENDB rd4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMP112 RENDB rd4 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* park input
+* park, PARKB = NOR(PARK, ISO)
+* ISO parks too, so the precharge is off and both write bitlines are low
+* while the always-on side holds the macro in reset
 XMN113 PARKB PARK VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMP113 PARKB PARK VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN123 PARKB ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP123 pk1 ISO VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.12p ps=3.08u pd=1.4u
+XMP113 PARKB PARK pk1 VDD sg13_lv_pmos w=1.2u l=0.13u as=0.12p ad=0.408p ps=1.4u pd=3.08u
+
 * about 40 fF; CLKB PMOS W 3.0 ends the precharge two stages after CLK,
 * ahead of the read wordline's four; the fall is meant to be late
 XMN114 PCH_N CLKB p1 VSS sg13_lv_nmos w=1.2u l=0.13u as=0.12p ad=0.408p ps=1.4u pd=3.08u
@@ -226,16 +254,19 @@ XMP115 PCH_N RENDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.
 XMP116 PCH_N PARKB VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * write driver latch phases
-* CKI = CLK | WEN reopens the data latches only after WEN has fallen, so new
-* data never reaches the bitlines while the write wordline is open.
+* CKI = CLK | WEN | ISO reopens the data latches only after WEN has fallen,
+* so new data never reaches the bitlines while the write wordline is open,
+* and keeps them closed and cleared while ISO is high.
 * WENB: about 35 fF
 XMN117 WENB WEN VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP117 WENB WEN VDD VDD sg13_lv_pmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * CKI: about 30 fF; CLKB PMOS W 1.2 closes the data latches (hold)
 XMN118 CKI CLKB k1 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.06p ad=0.204p ps=0.8u pd=1.88u
-XMN119 k1 WENB VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.06p ps=1.88u pd=0.8u
+XMN119 k1 WENB k2 VSS sg13_lv_nmos w=0.6u l=0.13u as=0.06p ad=0.06p ps=0.8u pd=0.8u
+XMN124 k2 ISOB VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.06p ps=1.88u pd=0.8u
 XMP118 CKI CLKB VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMP119 CKI WENB VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP124 CKI ISOB VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * CKIB: about 25 fF
 XMN121 CKIB CKI VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMP121 CKIB CKI VDD VDD sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u

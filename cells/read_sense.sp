@@ -1,5 +1,5 @@
 * read_sense: read sense and output latch of one column
-.subckt read_sense RBL REN Q VDD VSS
+.subckt read_sense RBL REN ISOB Q VDD VSS
 
 * skewed inverter RBL -> SN
 * PMOS W 2.0 over two stacked NMOS W 0.15: trips at 0.56*VDD (ss) to 0.64*VDD
@@ -29,11 +29,15 @@ XMN6 s2 SN VSS VSS sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.045p ps=1.58u pd=
 * forward inverter
 XMN7 Y X VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMP7 Y X VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* feedback, minimum so it never fights
-XMP8 s3 Y VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.015p ps=0.98u pd=0.35u
-XMP9 X REN s3 VDD sg13_lv_pmos w=0.15u l=0.13u as=0.015p ad=0.051p ps=0.35u pd=0.98u
+* feedback NAND(Y, ISOB)
+* ISO clears the closed latch to X = 1, Q = 0. ISOB PMOS W 0.6 and REN PMOS
+* W 0.45: Q falls 0.5 ns after ISOB at ss, well inside a 2 ns reset pulse
+XMP8 s3 Y VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.045p ps=0.98u pd=0.65u
+XMP4 s3 ISOB VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.06p ps=1.88u pd=0.8u
+XMP9 X REN s3 VDD sg13_lv_pmos w=0.45u l=0.13u as=0.045p ad=0.153p ps=0.65u pd=1.58u
 XMN8 X RENB s4 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.015p ad=0.051p ps=0.35u pd=0.98u
-XMN9 s4 Y VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.015p ps=0.98u pd=0.35u
+XMN9 s4 Y s5 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.015p ad=0.015p ps=0.35u pd=0.35u
+XMN4 s5 ISOB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.015p ps=0.98u pd=0.35u
 
 * output, Q = 1 when RBL fell
 * PMOS W 0.9 for the read-1 edge

@@ -76,18 +76,9 @@ control to win it back stopped runs (``failures.rst`` item 15). R10
 (68f2678, the sequencer's flow with tighter input constraints, the same
 circuits and figures otherwise) took **10,055 s** in 23.5 minutes, with
 march 6,239 s and sleep 2,822 s: the same decks moved by 3 to 5 % between
-the two runs.
-
-R12 (fa70503: the Python steps in the Makefile's virtual environment and
-the lock's new records, the same circuits and decks) took **15,386 s** in
-35.9 minutes on 8 cores, with march 9,546 s and sleep 4,180 s, over the
-12,000 s ceiling. The decks did the same work: the march at ss, 0.9 V took
-the same 38,901 Newton iterations as in R7, in 928 s, and the ten march
-runs took 870 to 1,050 s each against 504 to 648 s in R5; against R10 the
-march took 1.53 times as long (9,546 s against 6,239 s). The host ran that
-much slower that day; R11, the same commit with
-scratch runs beside it on the machine, took 15,953 s, and R13 (847e716,
-the same decks) 15,326 s.
+the two runs. R10 was 12 % over the budget, and both runs were under the
+12,000 s ceiling. R12 and R13 ran the same decks on a slower host and are
+in the last section.
 
 ``make plots`` (run P1 on a clean clone of edf6a4f: the read at ss, the
 sleep bench at ss, 12 leak runs, the march at tt at both supplies) took
@@ -134,3 +125,63 @@ column from 42; reltol 2e-3 cut the march by 17 % and the sleep bench by
 stretch of the sleep bench from 4,539 points to 890 at ss; and the sleep
 bench lost the 14 reads after the reset that no figure needed.
 
+Runs of the earlier stages
+--------------------------
+
+R12 was ``.ci/run`` on a clean clone of fa70503 (the Python steps in the
+Makefile's virtual environment and the lock's new records) with an empty
+HOME and the system's python3 first on PATH, with the circuits and benches
+of R10. It ended with rc 0 and 273 tests passed, SIGNOFF OPEN on sram16x16
+(20 of 21 rows, leak_ratio unmet and recorded as out of reach, faults 4 of
+4) and SIGNOFF PASS on ss_tile, and every figure of the README's results
+tables came out equal to R10's. It took **15,386 s** of CPU and 35.9
+minutes on 8 cores, over the 12,000 s ceiling, because the host ran the
+same decks 1.53 times slower than in R10. The decks did the same work. The
+march at ss, 0.9 V took the same 38,901 Newton iterations as in R7, in
+928 s, and the ten march runs took 870 to 1,050 s each against 504 to
+648 s in R5, 9,546 s in all against 6,239 s in R10. R11, the same commit
+with scratch runs beside it on the machine, took 15,953 s. By bench in R12,
+from each run's own line (``tools/cpu_table.py``, which ``.ci/run``
+prints):
+
+===========  ==========================  =====  ========
+bench        runs                        runs   CPU, s
+===========  ==========================  =====  ========
+march        5 corners, 0.9 and 1.32 V   10     9,546
+sleep        5 corners, 0.9 V            5      4,180
+read_path    ss, 30 samples              30     477
+read         ss, tt, tt at 0.8 V, C2     4      350
+model        5 corners, and C2's entry   10     278
+seq_flow     slow and fast Liberty       1      57
+tile         5 corners (ss_tile)         5      44
+seq_sim      Icarus, and G1's run        2      1
+leak, snm    2 and 300 short runs        302    not timed
+all                                             14,934
+===========  ==========================  =====  ========
+
+The rest of the 15,386 s is pytest, the builds, DRC, LVS, the tile's
+extraction and signoff itself.
+
+R13, the same on a clean clone of 847e716 (the Makefile's pytest, signoff
+and crossings targets make the environment first; ``CI=true``), gave the
+same verdicts and figures in 15,326 s of CPU and 35.7 minutes (march
+9,583 s, sleep 4,159 s), on the same slow host.
+
+REL2 was ``signoff run --release`` on both configurations on a clean clone
+of d4c157b, after ``make deps all``. It took 10,146 s of CPU and 23.1
+minutes and gave SIGNOFF PASS on ss_tile and SIGNOFF FAIL on sram16x16,
+whose one failed item was leak_ratio. REL, the same on ef3702d before the
+sequencer's input constraints were tightened, gave the same verdicts. In
+both runs every other row, the lock, the five rebuilt views and the four
+faults passed. leak_ratio showed an error in place of standing as out of
+reach, because the lock gave its out_of_reach records as sentences where
+signoff reads the paths of record files. The lock now names four record
+files (``signoff/leak_ratio/``), and the row stands as unmet (0.284) and
+recorded as out of reach.
+
+REL3, the same on a clean clone of fa70503 (after ``make deps all``, with
+the virtual environment first on PATH), took 15,421 s of CPU and 34.9
+minutes. It gave SIGNOFF PASS on ss_tile and SIGNOFF OPEN on sram16x16,
+which is not signed off: its one open item is leak_ratio, unmet and
+recorded as out of reach, and the lock, the five rebuilt views, the four
+faults and the other 20 rows passed.

@@ -8,7 +8,8 @@ device of the cross-coupled pair and of the write access is two stacked
 half-width devices with a sleep transistor across the cell-side one, driven
 by S and SB, and a two-device read port on its own read bitline keeps reads
 free of disturb. A synthesisable sleep sequencer drives S, blocks accesses
-during wake-up and raises READY.
+during wake-up and raises READY. The periphery runs from its own supply
+node behind a PMOS header, and every reset powers it up in a defined state.
 
 Unless a figure says otherwise, it comes from run **R10**: ``.ci/run`` on a
 clean clone of commit 68f2678 with an empty HOME, which runs ``signoff run``
@@ -44,11 +45,12 @@ CLK          in    clock; high: evaluate, low: precharge
 CE, WE       in    access at this rising edge; write when WE = 1, else read
 A[3:0]       in    word address
 D[15:0]      in    write data
-Q[15:0]      out   read data, held until the next read
+Q[15:0]      out   read data, held until the next read; 0 after every reset
 SLEEP_REQ    in    sleep request, taken at a rising edge with CE = 0
 RST_N        in    sequencer reset, active low, to the awake state
 READY        out   1 when an access is taken at the next rising edge
-VDD, VSS     --    periphery, sleep buffers and sequencer
+VDD, VSS     --    sleep buffers and sequencer, and the periphery through its
+                   header
 VDDARRAY     --    bitcells; apart from VDD only for the standby measurement
 ===========  ====  ===============================================================
 
@@ -98,12 +100,44 @@ A sleep request at an access edge waits for an idle edge. SLEEP_REQ = 0 at
 edge k releases S and raises READY at edge k; the read bitlines precharge in
 cycle k's low phase and the first access is taken at edge k + 1. RST_N
 clears the sequencer at once in any state, sleep included, and READY rises
-at the first edge after its release. Data are kept through sleep and reset.
+at the first edge after its release. The array keeps its data through sleep
+and reset.
 
 .. image:: wake_ss.png
    :alt: wake at ss: CLK, S_REQ, S, READY and the first read on Q15 and Q0
 
 The wake at ss, 0.9 V, -20 C (``make plot-wake`` in run P1, extracted tile).
+
+Reset and power-up
+------------------
+
+The periphery (ctl, row_dec, wl_driver, precharge, read_sense and
+write_driver) runs from VDDP, fed from VDD through a two-step PMOS header
+(W 24 um, then W 36 um after four inverters, L 0.13 um) with 0.70 pF of MIM
+decoupling. The header is on in every mode of this macro. The always-on
+sleep buffer turns the sequencer's ISO_REQ into ISO and ISOB. RST_N low
+raises ISO at once. While ISO is high, every latch of the periphery is held
+closed and cleared (the write drivers' data and output latches, the read
+senses' latches and ctl's input latches), the precharge is off, and RBL and
+both write bitlines are held low, so Q is 0. ISO falls at the first rising
+edge after the release, where READY rises, and the first access is taken at
+the next edge. A reset in any state, sleep included, keeps the array's
+data.
+
+==============================================  ==========  ====================================
+parameter                                       value       source
+==============================================  ==========  ====================================
+RST_N low to the last Q bit at 0, ss 0.9 V      1.56 ns     read bench, second reset (R14)
+reset pulse, least                              2 ns        the sleep bench's pulses at every
+                                                            corner, 0.9 V (R14)
+VDDP drop in the read of all ones, ss 0.9 V     3.41 %      read bench (R14)
+==============================================  ==========  ====================================
+
+.. image:: powerup_ss.png
+   :alt: RST_N, ISO, VDDP and write driver 0's output latch through the power-up and a reset at ss
+
+The power-up and the reset after the measured read at ss, 0.9 V, -20 C
+(``make plot-powerup``).
 
 Results by corner
 -----------------

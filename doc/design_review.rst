@@ -9,7 +9,9 @@ run) and reported only faults they could show. The plan was then fixed. A
 second reading of the fixed plan added the cases R2-1 to R2-3. No limit was
 eased for any of them. The second stage's change of plan (simulation cost,
 the sleep bench, the drawn tile, the array supply pin) was reviewed the same
-way, which added R3-1 to R3-7.
+way, which added R3-1 to R3-7. A first retention-sleep part, not landed
+because its runs stopped, was reviewed from those stops and by hand, which
+added R5-1 to R5-7.
 
 Status says whether the covering test or run is in the project now, and
 what it showed. R1 is the whole ``signoff run`` of the first stage, R2 the
@@ -243,3 +245,134 @@ extracted (README, Results).
      - ``make standby`` and tests/test_standby.py
      - in place: the precharges moved to VDDARRAY in a scratch copy gave
        +43.5 % and failed the check (SB2, ``doc/standby.rst``)
+
+First retention-sleep part
+--------------------------
+
+Whole-macro runs with the periphery behind a header stopped about one run
+in four (``doc/failures.rst`` item 17), and that part was not landed. The
+review traced the stops on scratch copies of the landed march deck (R5-1,
+R5-2) and read the amended plan, the netlists and the sequencer by hand
+(R5-3 to R5-7). No limit was eased. The fixes were built as the periphery's
+power-up state. The header is held on in this stage (PG_REQ tied low), so
+the cases of a switched VDDP are left to the retention sleep. Status
+names what is built and the test or run that covers it, with a figure
+where one is known.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 24 8
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+     - status
+   * - R5-1
+     - The power-up ramp is one PWL segment, so the step grows to 0.39 ns
+       across the threshold. With the periphery fed through 57 ohm and
+       0.7 pF the march stopped at 0.87 ns (ss, 1.32 V), 1.08 ns (sf,
+       0.9 V) and 1.22 ns (ss, 0.9 V), with either solver.
+     - runs stop at random; every change of the periphery moves the stops
+     - Every supply ramp of the march, read, sleep and standby decks is
+       typed with a point every 0.1 ns up to 5 ns, each a breakpoint.
+       Points across each wake of VDDP come with the retention sleep.
+     - the march at every corner and supply with the ramps typed and Gear
+       steps; the sleep and read benches
+     - built. At review, with the ramp typed and the 57 ohm feed, the march
+       ran at ss, 1.32 V and sf, 0.9 V with 0 bits wrong
+   * - R5-2
+     - 669 nodes undecided after the reset at ss, 0.9 V (every column's
+       write-driver and read_sense latches, ctl's input latches, the real
+       cells). The sixteen write-driver latches resolve together about
+       10 ns later, where the narrow-header runs stopped with trapezoidal
+       and Gear steps alike. A wake of a switched domain does the same.
+     - runs stop; a wake's state is left to chance
+     - ISO clears every latch of the periphery while it is high: the write
+       driver's output latch to M = 0 and data latch to A = 0, read_sense's
+       latch to X = 1 (Q = 0) and ctl's seven input latches to x = 1. The
+       whole-macro decks take Gear steps at XSPICE's default trtol of 1;
+       with ``xtrtol=3``, which the review had run on an emulation of the
+       clears, the march and read stopped (``doc/failures.rst`` items 17,
+       20 and 22).
+     - sleep bench row latch_clear (three resets, every corner, 0.9 V);
+       read bench row latch_clear_read (tt) and fault C3 aimed at it; the
+       march at every corner and supply
+     - built; latch_clear_read 0 at ss (``doc/failures.rst`` item 21)
+   * - R5-3
+     - The read bench writes word 15 at edge 2 after a reset released at
+       4 ns. With ISO falling at the first edge and READY at the next,
+       either ACC_EN moves with READY and the write is dropped
+       (read_access and read_energy fail), or the access is taken while
+       READY = 0 (blocked_errors and seq_sim fail). Keeping ISO low in
+       light sleep needs a mode bit that a reset cannot keep, and the
+       reset test then fails on an unknown ISO.
+     - locked rows fail, or the reset test
+     - Every reset sets ISO_REQ (``rtl/sleep_seq.sv``). It falls at the
+       first edge after the release, where READY and ACC_EN rise, and Q is
+       0 after every reset.
+     - seq_sim's reset cases (ISO_REQ falls at the edge where READY and
+       ACC_EN rise and never rises with RST_N high) and its reset test (no
+       unknown output of the five); the march, read and sleep rows, on
+       programs unchanged but for the read bench's second reset after its
+       measured read
+     - built
+   * - R5-4
+     - A reset at ff, 1.32 V with the clock running: PARK falls at once
+       while ISO holds the clamps, PCH_N follows CLK, and sixteen W 0.6
+       precharges drive RBL against minimum clamps in every low phase
+       (about 1.6 mA). A write driver that is only cleared keeps WBL or
+       WBLB high against its clamp.
+     - contention through the whole reset pulse; the in-rush row's premise
+       false
+     - ctl's park (PRK, PARKB) takes PARK or ISO, so the precharge is off
+       and RBL and both write bitlines are low while ISO is high.
+     - the sleep bench prints reset_idd_ua, the mean VDD current in the low
+       phase after the reset inside the second sleep (ISO high, clock
+       running), every corner at 0.9 V; the in-rush row comes with the
+       retention sleep
+     - built; reset_idd_ua printed, with no limit
+   * - R5-5
+     - Wake at ss, 0.9 V: a write that changes every column draws about
+       1 pC from VDDP, decoupling for a 10 % droop is about 12 pF, and
+       charging it by k's low phase needs 1.6 to 2.7 mA against a read's
+       peak of about 1 mA. The VDDA switch adds 0.4 to 0.9 pC at k with no
+       step.
+     - the in-rush row fails, or ISO falls on a VDDP still rising
+     - ISO's release edge k+n sized at ss from C(VDDP) x VDD over the
+       in-rush limit, with S and READY moving with it; the VDDA switch in
+       two steps, its charge in the in-rush row.
+     - the in-rush row at ff and fs; the wake row at ss from the release
+       of S
+     - not yet: the header is never switched off in this stage and there
+       is no VDDA switch. Built with the retention sleep.
+   * - R5-6
+     - A write presented at k+1 while READY = 0, at ff: in k's low phase
+       ctl's CE, WE and A latches are open and drive their pins' values
+       against a clear (about 0.6 mA for six), or a minimum clear loses
+       and the latches close between the rails.
+     - contention, or undecided latches at ISO's fall
+     - Each clear acts through the latch's feedback gate, a clocked NAND
+       with ISOB in ctl and read_sense and a clocked NOR with ISO in the
+       write driver. ISO also keeps ctl's input latches (OPEN) and the
+       write drivers' data latches (CKI) closed, because a latch open until
+       the edge where ISO falls has no time left to clear
+       (``doc/failures.rst`` item 21).
+     - latch_clear and latch_clear_read; blocked_access (a write and a read
+       presented at the first edge after each reset); reset_idd_ua
+     - built; latch_clear_read 0 at ss, against 32 with the first cut
+   * - R5-7
+     - The latch row as first written (nodes between a quarter and three
+       quarters of VDD at the first access edge): a missing write-driver
+       clear resolves on its own before that edge and passes, while stack
+       middle nodes (a04 with A0 = 0) float and fail a correct macro.
+     - false pass and false fail of a project row
+     - ``measure/latch.py`` holds each latch's storage pair (M/M2, A/B,
+       X/Y, cex/CEL, WELB/WEL, acx/ACCL, aNx/aNy) within a quarter of VDD
+       of its cleared level, sampled after each reset where ISO falls
+       through 90 % of VDD. Middle nodes are left out.
+     - ``tests/test_latch.py`` (one latch undecided or in the opposite
+       state counts one; a missing node, a garbled line or a sample taken
+       with ISO low fails); fault C3 against latch_clear_read
+     - built

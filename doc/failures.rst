@@ -63,8 +63,8 @@ CPU time of a whole-macro run (budget: 8 minutes on one thread)
    (factoring the 9,900 equations most of the rest), and the clocked logic
    keeps the step near 50 ps in every phase. A 1 ns step bound cut the
    read bench's points from 1,194 to 719 but rejected more (177) and saved
-   under 25 %. Not fixed in this issue: see doc/cost.rst for
-   what the next one should change.
+   under 25 %. Not fixed in the first stage. The second stage's cuts are
+   in doc/cost.rst.
 
 Whole-macro runs at the slow corner
 -----------------------------------
@@ -194,14 +194,14 @@ Simulation cost, second stage
 Retention sleep, first part (not landed)
 ----------------------------------------
 
-Met while building the retention sleep of issue 11, which stays on the
-branch ``retention-wip``. Every figure below is from the schematic
-periphery with the extracted tile, in scratch runs of that stage that were
-not kept.
+These failures were met while building a first retention sleep, which was
+not landed. Every figure below is from the schematic periphery with the
+extracted tile, in scratch runs of that part that were not kept, unless it
+is said to come from the review that followed it.
 
 17. **With the periphery behind its header, whole-macro runs stopped with
-    "timestep too small, cause unrecorded".** Not mended; the reason this
-    stage is not landed. Damped trapezoidal steps (xmu 0.4, reltol 2e-3)
+    "timestep too small, cause unrecorded".** The reason that part was not
+    landed. Damped trapezoidal steps (xmu 0.4, reltol 2e-3)
     stopped about one run in four, at random corners and events: the march
     at sf at 322 and 497 ns and at ss, 1.32 V in the power-up ramp
     (1.87 ns), the sleep bench at ff at 66 ns and 1.39 us, the deep_sleep
@@ -221,10 +221,26 @@ not kept.
     deep_sleep bench at ss with the final header ran through with Gear or
     damped trapezoidal steps at a 0.25 ns bound (1,223 and 1,053 s) and
     stopped with Gear at 1 ns (1.66 us).
-    Likely cause, not proven: VDDP is now a node, about 1 pF behind the
-    header's 60 to 100 ohm, a time constant well under the step, and the
-    periphery's current through the header drives it; with an ideal supply,
-    or a 1 ohm resistor, that drive is too small to matter.
+    Cause (found at review on scratch copies of the landed decks): the stops
+    come from the decks themselves, and the header only changed the step
+    sequence that met them. The power-up ramp was one PWL segment, so with
+    nothing moving at low VDD the step grew to 0.39 ns across the threshold,
+    where every latch and cell first switches. The latches had no power-up
+    state. At ss, 0.9 V, 669 nodes were still undecided after the reset (the
+    write drivers' and read senses' latches, ctl's input latches and the
+    real cells), and with no noise to break the tie the sixteen write driver
+    latches resolved together in one 0.6 ns step. The later stops were
+    regenerative loops firing inside a long step, such as ctl's address and
+    CE latches switching in one 0.115 ns step, or eight read senses tripping
+    at once in a read. Fix, in the power-up state that followed: every
+    supply ramp of the whole-macro decks is typed with a point every 0.1 ns
+    up to 5 ns, each a breakpoint. ISO clears every latch of the periphery
+    from each reset until the first edge after its release (item 21). The
+    decks take Gear steps at XSPICE's default trtol of 1. The review had
+    run the march with ``xtrtol=3`` at all ten corner and supply points,
+    with the clears emulated by bench devices; on the design's own clears
+    that setting stopped the march and the read bench (items 20 and 22).
+    The latch rows latch_clear and latch_clear_read hold the clears.
 18. **A header of W 24 and 36 um let the written '1' fall to 0.716 V.** The
     march at ss, 0.9 V on a scratch copy: no bit wrong, but the least
     written '1' node of the probed cells 0.716 V against 0.870 V with the
@@ -232,9 +248,98 @@ not kept.
     peak through the header, and VDDP sagged under it. Fix: a
     second step of W 150 um in fingers (ng = 30), 0.872 V. Its off current
     is the price: 1.22 nA at tt, 37 C and 44.5 nA at ff, 85 C from VDD in
-    retention sleep, against 0.10 and 2.7 nA with the narrow header.
+    retention sleep, against 0.10 and 2.7 nA with the narrow header. The
+    header as built keeps the narrow second step (W 36 um). At review, with
+    the ramp typed, Gear steps and the clears emulated, it held the least
+    written '1' within 2 mV of the periphery on VDD at every corner and
+    supply of the march (fs, 0.9 V: 0.8640 V against 0.8631 V). Rerun on
+    the design's own clears with Gear steps (the march at ss, 0.9 V, item
+    22): 0.8696 V against 0.870 V, so the 0.716 V is not reproduced. The
+    undecided write-driver latches of item 17 are the likely difference;
+    no run separated them.
 19. **The wake's in-rush passed a read's peak at ff.** With a first step of
     W 24 um the peak VDD current of the wake was 1.12 to 1.18 times the
     largest read's after it at ff (deep_sleep), 1.06 at fs
     and 1.00 at ss. Cause: the first step sets the in-rush, and the fast
-    corner's PMOS is the strongest. Fix: W 18 um (ng = 4), its in-rush not yet measured.
+    corner's PMOS is the strongest. Fix: W 18 um (ng = 4), its in-rush not
+    yet measured. The header as built keeps W 24 um, because it is never
+    switched off in this stage (PG_REQ is tied low), so there is no wake
+    in-rush yet. The in-rush is sized with the retention sleep.
+
+Power-up state
+--------------
+
+20. **Gear steps with xtrtol 3 stopped the read bench at ss, 0.9 V.** The
+    read deck with ``method=gear`` and ``set xtrtol=3``, as the march runs,
+    stopped with "timestep too small" at 52.2 ns, in the read of all ones,
+    where the sense loops of all 16 columns trip together. Cause: sixteen
+    regenerative loops fire in one step, and with trtol 3 the step there is
+    too long for Newton (item 17). Fix: the read deck takes Gear steps at
+    XSPICE's default trtol of 1, as the sleep deck does, and then ran at ss,
+    0.9 V in 125 s.
+21. **The first cut of the latch clears left 32 latches uncleared on the
+    read bench at ss, 0.9 V.** Each clear acted only through the latch's
+    feedback gate. The clock runs through a reset, and the latches that open
+    in the low phase opened in each one. The write drivers' data latches had
+    not cleared when ISO fell (A at 0.76 V of 0.9 V, 0.63 ns after the edge,
+    where ISO crossed 90 % of VDD on its fall), 16 at each of the read
+    bench's two samples. ctl's input latches do the same when the host
+    presents pins during a reset. Cause: a latch that is open until the
+    rising edge closes with CKI, which takes 0.7 ns to rise at ss, and ISO
+    falls about 0.6 ns after the edge, so the clear has no time left to act.
+    Fix: ISO also holds ctl's OPEN low and the write drivers' CKI high, so
+    these latches stay closed while ISO is high, clear and hold. They reopen
+    at the next falling edge as before. latch_clear_read then counted 0 at
+    ss.
+22. **Gear steps stopped the march and the sleep bench at random points.**
+    With ``set xtrtol=3``, as measured at review on an emulation of the
+    clears, the march stopped at ss, 0.9 V (332.5 ns), tt, 1.32 V
+    (655.8 ns) and sf, 0.9 V (15.6 ns), and ran at tt and ss at 0.9 and
+    1.32 V and ff at 0.9 V. Every node saved from 331 ns at ss showed the
+    last accepted step: read_sense's latch node X of the eight odd columns
+    falling from 0.94 to 0.44 V in one 0.3 ns step, the read of word 15
+    (0xAAAA). A breakpoint every 0.1 ns across each read's sense window (a
+    bench-only source, 992 points) moved that stop to 379.5 ns, in a
+    write's low phase. At XSPICE's default trtol of 1 the march at ss,
+    0.9 V ran (49,974 Newton iterations against 38,901 for the landed deck,
+    0 bits wrong, least written '1' 0.8696 V), but the sleep bench stopped
+    at ss (182.1 ns, a read of word 14, after the step had doubled to
+    0.36 ns). A 0.2 ns step bound then ran the march at ss and sf, 0.9 V
+    and tt, 1.32 V and the sleep bench at ss and tt, and stopped the sleep
+    bench at fs (1.502 us) and at ff, 1.32 V (190.9 ns), each at a sleep
+    entry. Every node saved before the stop at ff showed the sense node SN
+    of all sixteen columns rising from 0.02 to 0.28 V in one 0.057 ns
+    step, as the park discharges every read bitline at once. Cause: where
+    many identical regenerative loops switch together, one Newton failure
+    is never recovered. Newton fails at every retry down to 1e-21 s, 101
+    iterations each, because ngspice evaluates the kit's OSDI devices at
+    the last iterate and not at a predicted point, so each retry starts
+    from the failed one (read in ngspice's OSDI loader and transient loop,
+    not measured). The stopping deck at ff, 1.32 V spent 33,284 iterations
+    on its first 191 ns. Fix: ``rshunt=1e9`` on the march and sleep decks,
+    1 Gohm from every node to ground, which conditions the floating middle
+    nodes of the stacks. On the same deck it passed the stop and took
+    15,661 iterations to 200 ns, fewer than reltol 1e-3 (18,596), a
+    0.05 ns bound (19,908) or damped trapezoidal steps (12,923, the
+    setting that stopped runs in item 17). The shunts add about 1 nA a
+    node, which no figure of the march measures. The read bench keeps
+    Gear steps without them, because they add 1.5 % to the read energy
+    (1.768 against 1.741 pJ at tt), and it ran without them at ss and tt.
+23. **Q was cleared too late for a 2 ns reset at ss.** The sleep bench at
+    ss and tt counted one bit in blocked_access: after the reset at
+    1515 ns, Q15 fell only at 1518.5 ns, after RST_N's release at 1517 ns.
+    Cause: the clear ran through three slow stages, ISO from the sleep
+    buffer (0.65 ns), ISOB from an inverter in ctl and read_sense's clear
+    through two stacked W 0.15 PMOS (0.85 ns alone at ss), so Q fell
+    2.1 ns after RST_N on the read bench at ss. Fix: the sleep buffer
+    drives ISOB itself, one stage from ISO_REQ with an NMOS of W 1.0,
+    ISO's PMOS is W 2.4, and the clear devices of read_sense are W 0.6 and
+    0.45. Q then falls 1.56 ns after RST_N at ss (read bench), inside the
+    2 ns pulse.
+24. **Fault C3 stopped the read bench at ss.** With the write drivers'
+    output-latch clear left out, the read at ss, 0.9 V stopped at 6.8 ns
+    with "timestep too small", where the sixteen undecided latches resolve
+    (item 17), and a stopped run is no catch. At tt, 1.2 V the same copy
+    ran and counted 16 uncleared latches. Fix: latch_clear_read, the short
+    row that C3 aims at, binds at tt, which the read bench runs for
+    read_energy; latch_clear holds the clears at every corner.

@@ -11,20 +11,25 @@ port              dir   meaning
 CLK, CE, WE       in    as the macro
 A[3:0], D[15:0]   in    as the macro
 Q[15:0]           out   'x from a read's rising edge until the access time
-                        has passed, then the word; held through writes,
-                        blocked accesses, sleep and reset
+                        has passed, then the word, held through writes,
+                        blocked accesses and sleep. 0 while ISO is 1 and
+                        until the next read
 ACC_EN, PARK,     in    from the sleep sequencer
 S_REQ
+ISO               in    the power-up state, 1 from a reset until the first
+                        edge after its release (the sequencer's ISO_REQ)
 ACCESS_NS         out   the access time of this corner (real)
 ARRAY_SLEEP_PA    out   256 times the per-bit sleep leakage while S_REQ = 1,
                         else 0 (real)
 ================  ====  =====================================================
 
 An access is taken at a rising edge where CE and ACC_EN (the values held
-before the edge, as ctl's input latch takes them) are both 1. An access at
-an edge where ACC_EN was 0 changes neither the memory nor Q. An access while
-PARK or S_REQ is 1, or with an unknown WE or A, leaves the word and Q
-unknown, because it lies outside every legal sequence.
+before the edge, as ctl's input latch takes them) are both 1 and ISO is 0.
+An access at an edge where ACC_EN was 0, or while ISO is 1, changes neither
+the memory nor Q. An access while PARK or S_REQ is 1, or with an unknown WE
+or A, leaves the word and Q unknown, because it lies outside every legal
+sequence. ISO clears read_sense's latch, so Q falls to 0 as ISO rises and a
+read still in flight is dropped. An unknown ISO leaves Q unknown.
 
 The access time is the sum of the read path's stages:
 

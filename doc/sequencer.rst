@@ -1,28 +1,49 @@
 Sleep sequencer
 ===============
 
-``rtl/sleep_seq.sv`` is four flops on the rising edge of CLK with an
+``rtl/sleep_seq.sv`` is five flops on the rising edge of CLK with an
 asynchronous reset. It drives the sleep request of the array (S_REQ, to the
 S and SB buffers), parks the bitlines (PARK), gates accesses (ACC_EN, taken
-by ctl's input latch with CE) and tells the host when an access will be
-taken (READY). In the transistor benches it runs in ngspice through d_cosim
-(``rtl/sleep_seq_cosim.sv``).
+by ctl's input latch with CE), tells the host when an access will be taken
+(READY) and holds the periphery in its power-up state (ISO_REQ, buffered to
+ISO by the sleep buffer). In the transistor benches it runs in ngspice
+through d_cosim (``rtl/sleep_seq_cosim.sv``).
 
-=========  ======  ======  =======  =====  ===========================================
-state      S_REQ   PARK    ACC_EN   READY  left when
-=========  ======  ======  =======  =====  ===========================================
-awake      0       0       1        1      SLEEP_REQ = 1 at an edge with CE = 0
-parked     0       1       0        0      next edge: asleep, or awake if SLEEP_REQ = 0
-asleep     1       1       0        0      SLEEP_REQ = 0 at an edge: awake at that edge
-reset      0       0       0        0      first edge after RST_N rises: awake
-=========  ======  ======  =======  =====  ===========================================
+=========  ========  ======================================================================
+port       dir       meaning
+=========  ========  ======================================================================
+CLK        in        the macro's clock, whose rising edge moves every output but on a reset
+RST_N      in        asynchronous reset, active low
+SLEEP_REQ  in        sleep request, taken at an edge with no access
+CE         in        the macro's access enable, so that a sleep waits for an idle edge
+S_REQ      out       array asleep (S = 1, SB = 0)
+PARK       out       precharge off, RBL, WBL and WBLB held low
+ACC_EN     out       accesses enabled at the next edge, taken with CE by ctl's input latch
+READY      out       to the host, an access is taken at the next edge
+ISO_REQ    out       while 1, ISO clears ctl's, the write drivers' and read_sense's latches
+                     (Q = 0) and parks the bitlines
+=========  ========  ======================================================================
+
+=========  ======  ======  =======  =====  =======  ===========================================
+state      S_REQ   PARK    ACC_EN   READY  ISO_REQ  left when
+=========  ======  ======  =======  =====  =======  ===========================================
+awake      0       0       1        1      0        SLEEP_REQ = 1 at an edge with CE = 0
+parked     0       1       0        0      0        next edge: asleep, or awake if SLEEP_REQ = 0
+asleep     1       1       0        0      0        SLEEP_REQ = 0 at an edge: awake at that edge
+reset      0       0       0        0      1        first edge after RST_N rises: awake
+=========  ======  ======  =======  =====  =======  ===========================================
 
 A sleep request at an edge that carries an access waits for an idle edge.
 On a wake at edge k the read bitlines precharge in cycle k's low phase and
-the first access is taken at edge k + 1. RST_N clears every output at once,
-in any state, and the first access after a reset is again one edge after
-READY rises, so a precharge phase always comes first. Synthesis merges the
-equal ACC_EN and READY flops into one.
+the first access is taken at edge k + 1.
+
+RST_N low clears S_REQ, PARK, ACC_EN and READY and sets ISO_REQ at once, in
+any state. At the first edge after its release ISO_REQ falls while READY and
+ACC_EN rise, and the first access is taken one edge later, so a precharge
+phase always comes first. Q is 0 after every reset. Only a reset sets
+ISO_REQ, and sleeps and wakes leave it at 0. Synthesis merges the equal
+ACC_EN and READY flops into one and builds ISO_REQ from a reset flop with
+its data tied high and an inverter.
 
 Self-checking testbench
 -----------------------
@@ -30,7 +51,7 @@ Self-checking testbench
 ``benches/seq/seq_bench.sv`` runs the sequencer around the macro's
 real-number model (``model/sram16x16.sv``) in Icarus, with a 100 MHz clock
 and the host's inputs changed at the falling edge. A reference of the four
-states and of the 16 words is kept beside the design. The outputs are
+states, of the 16 words and of Q is kept beside the design. The outputs are
 compared with it 1 ns after each falling edge, 0.5 ns before and 1 ns
 after each rising edge, Q at the same points (except just after a read's
 own edge, where it is unknown until the access time has passed), and the
@@ -42,15 +63,17 @@ The directed cases come first: a sleep entry at an idle edge, a sleep
 request at an access edge, a wake with the first access at edge k + 1,
 resets at every kind of edge including inside a sleep and a parked cycle,
 and a read and a write presented while READY = 0 (neither may change the
-memory or Q). Then 5,000 random cycles (seed 16016) drive SLEEP_REQ, CE,
-WE, A, D and RST_N, with resets pulsed inside a low phase too. Thirteen
+memory or Q). At every release of a reset, ISO_REQ must fall at the same edge
+where READY and ACC_EN rise, and any rise of ISO_REQ with RST_N high is a
+failure. Then 5,000 random cycles (seed 16016) drive SLEEP_REQ, CE,
+WE, A, D and RST_N, with resets pulsed inside a low phase too. Fourteen
 coverage counts (entries, delayed entries, wakes, accesses after a wake,
-blocked accesses in each state, resets in each state) must each be hit,
-or the run counts a failure.
+blocked accesses in each state, resets in each state, writes and falls of
+ISO_REQ) must each be hit, or the run counts a failure.
 
 The reset test starts with RST_N low at time 0 and SLEEP_REQ and CE
 unknown until the first edge after the release. After every reset, both
-while RST_N is low and after its release, each of the four outputs must
+while RST_N is low and after its release, each of the five outputs must
 be 0 or 1: any X or Z is counted as ``seq_sim.unknown_outputs``.
 
 ``tools/seq_sim.py`` compiles the testbench, runs it in the run folder and
@@ -67,7 +90,8 @@ repairs the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners
 in one run (CORNERS = slow fast, hold margin 0.2 ns). The inputs have the
 macro's own input timing: valid from 1 ns before the rising edge and held
 0.3 ns after it, as the march and sleep benches drive them. PARK and READY must
-settle before the falling edge, ACC_EN before ctl's latch closes at the
+settle before the falling edge, ISO_REQ 2 ns before it (the sleep buffer
+lies between it and ctl's park), ACC_EN before ctl's latch closes at the
 next rising edge, and S_REQ 3 ns before that edge. After detailed routing
 the script reads the router's violation count and times the routed
 design with the flow's own extraction, one corner's Liberty at a time,

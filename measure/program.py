@@ -81,6 +81,11 @@ def read():
 
 PROGRAMS = {"march": march, "read": read}
 
+# RST_N pulses after the power-up reset, (fall, rise) in ns. The read's
+# second one clears latches that hold data, for the latch row; it follows
+# the sample of the measured read and its energy window.
+RESETS = {"march": [], "read": [(61.0, 63.0)]}
+
 
 def cycle_edges(cycles):
     """(edge index, cycle) for each cycle; cycle i is seen at edge i + 1."""

@@ -1,7 +1,8 @@
-"""Retention, wake, reset and blocked-access figures of the sleep bench (DR-1, DR-2, DR-6, DR-11)."""
+"""Retention, wake, reset, blocked-access, contention and latch figures of
+the sleep bench (DR-1, DR-2, DR-6, DR-11, R5-4, R5-7)."""
 import sys
 
-from measure import logic, program as P, wave
+from measure import latch, logic, program as P, wave
 
 RECORD = "sleep.txt"
 SAMPLE = 9.5              # ns after a read's edge: latched data, before the next edge
@@ -10,10 +11,14 @@ PERIOD = P.PERIOD         # ns, one clock cycle
 MIN_SLEEP_NS = 1000.0     # the retention row's 1 us
 WAKE_WINDOW = 20.0        # ns after the release of S for the stored-node extremes
 WAKE_WORDS = [P.FAR_WORD] + list(range(P.WORDS))   # word 15 first: RBL must fall on bit 15
-RESET_WORDS = [P.NEAR_ZERO_WORD, 3]                # word 14 first: every Q bit changes after word 15
+RESET_WORDS = [P.NEAR_ZERO_WORD, 3]                # every Q bit changes from word 14 to word 3
 SLEEPS = 4
 # blocked runs the bench must present: (operation, where its last edge is)
 BLOCKED_RUNS = {("R", "wake"), ("W", "wake"), ("R", "reset"), ("W", "reset")}
+
+ISO = "v(xm.xtop.iso)"
+PARKED_START = 1.0        # ns after the release of RST_N
+PARKED_STOP = 0.1         # ns before the next rising edge
 
 PINS = ["v(clk)", "v(ce)", "v(we)", "v(a0)", "v(a1)", "v(a2)", "v(a3)", "v(rst_n)", "v(ready)"]
 
@@ -183,25 +188,57 @@ def blocked_runs(rec, vdd, acc):
     return out
 
 
+def held(rec, vdd, start, end):
+    """Q bits that were no logic level at start (s), or crossed or changed
+    level from there to end."""
+    before = logic.read_word(rec, start, vdd)
+    after = logic.read_word(rec, end, vdd)
+    return {b for b in range(P.BITS)
+            if before[b] is None or after[b] != before[b]
+            or rec.crossings(f"v(q{b})", vdd / 2, after=start, before=end)}
+
+
+def cleared(rec, vdd, start, end):
+    """Q bits that were not 0 at start or end (s) or crossed between them."""
+    before = logic.read_word(rec, start, vdd)
+    after = logic.read_word(rec, end, vdd)
+    return {b for b in range(P.BITS)
+            if before[b] != 0 or after[b] != 0
+            or rec.crossings(f"v(q{b})", vdd / 2, after=start, before=end)}
+
+
+def reset_pulse(rec, vdd, t0, t1):
+    """(fall, release) in s of the RST_N pulse inside a reset run from t0
+    to t1; WaveError unless RST_N falls after the run's first edge."""
+    vh = vdd / 2
+    release = rec.crossings("v(rst_n)", vh, "rise", after=t1 - PERIOD * 1e-9, before=t1)[0]
+    falls = rec.crossings("v(rst_n)", vh, "fall", before=release)
+    if not falls or falls[-1] <= t0:
+        raise wave.WaveError(f"{rec.path}: the blocked run at {t0 * 1e9:.1f}-{t1 * 1e9:.1f} ns "
+                             "has no edge before the fall of RST_N")
+    return falls[-1], release
+
+
 def blocked_errors(rec, vdd, acc):
     """Bits changed by the blocked accesses.
 
-    A blocked read counts every Q bit that crossed or changed level from
-    BEFORE ns before its run to SAMPLE ns after it. A blocked write counts
-    the real bits that the next legal read of its word gets wrong, or all of
-    them if there is none.
+    A blocked read at a wake counts every Q bit that crossed or changed
+    level from BEFORE ns before its run to SAMPLE ns after it. Around a
+    reset Q must hold from BEFORE ns before the run to the fall of RST_N,
+    and be 0 without a crossing from the release of RST_N to SAMPLE ns
+    after the run, because the reset clears it; a bit that fails either
+    counts once. A blocked write counts the real bits that the next legal
+    read of its word gets wrong, or all of them if there is none.
     """
-    vh = vdd / 2
     wrong = 0
-    for op, addr, t0, t1, _ in blocked_runs(rec, vdd, acc):
+    for op, addr, t0, t1, kind in blocked_runs(rec, vdd, acc):
+        start, end = t0 - BEFORE * 1e-9, t1 + SAMPLE * 1e-9
+        if op == "R" and kind == "wake":
+            wrong += len(held(rec, vdd, start, end))
+            continue
         if op == "R":
-            start, end = t0 - BEFORE * 1e-9, t1 + SAMPLE * 1e-9
-            before = logic.read_word(rec, start, vdd)
-            after = logic.read_word(rec, end, vdd)
-            for b in range(P.BITS):
-                crossed = rec.crossings(f"v(q{b})", vh, after=start, before=end)
-                if before[b] is None or after[b] != before[b] or crossed:
-                    wrong += 1
+            fall, release = reset_pulse(rec, vdd, t0, t1)
+            wrong += len(held(rec, vdd, start, fall) | cleared(rec, vdd, release, end))
             continue
         later = [a for a in acc if a[3] and a[0] > t1 and a[1] == "R" and a[2] == addr]
         if not later:
@@ -212,6 +249,28 @@ def blocked_errors(rec, vdd, acc):
     return wrong
 
 
+def reset_current(rec, vdd, release):
+    """Mean current (uA) delivered by VDD from PARKED_START after the
+    release of RST_N to PARKED_STOP before the next rising edge, where the
+    clock is low and ISO parks the macro; None unless ISO is high
+    throughout."""
+    vh = vdd / 2
+    rises = rec.crossings("v(clk)", vh, "rise", after=release)
+    if not rises:
+        raise wave.WaveError(f"{rec.path}: no rising edge after the release of RST_N")
+    t0, t1 = release + PARKED_START * 1e-9, rises[0] - PARKED_STOP * 1e-9
+    if t1 <= t0:
+        raise wave.WaveError(f"{rec.path}: the edge at {rises[0] * 1e9:.2f} ns follows the "
+                             "release of RST_N too closely")
+    iso = rec[ISO]
+    inside = (rec.t >= t0) & (rec.t <= t1)
+    lowest = min([rec.at(ISO, t0), rec.at(ISO, t1)] + list(iso[inside]))
+    charge = -rec.integral("i(vdd)", t0, t1)
+    if lowest <= vh:
+        return None
+    return charge / (t1 - t0) * 1e6
+
+
 def figures(rec):
     """The bench's figures as an ordered dict; WaveError when an event the
     figures rest on is missing.
@@ -219,7 +278,9 @@ def figures(rec):
     The first sleep must last 1 us and the second holds an RST_N pulse.
     errors counts the reads between the wake and the second sleep,
     reset_errors those between the reset's release and the third sleep.
-    The array holds a checkerboard, which no legal access rewrites.
+    reset_idd_ua is taken in the low phase after that release, where ISO
+    still parks the macro. The array holds a checkerboard, which no legal
+    access rewrites.
     """
     vdd = logic.supply(rec)
     vh = vdd / 2
@@ -251,6 +312,7 @@ def figures(rec):
         "wake_ns": wake_time(rec, vdd, e1, first),
         "reset_errors": read_errors(rec, vdd, reset_reads, RESET_WORDS),
         "blocked_errors": blocked_errors(rec, vdd, acc),
+        "reset_idd_ua": reset_current(rec, vdd, released),
         "sleep_ns": sleep_ns,
     }
     q1, q0 = stored_extremes(rec, vdd, e1)
@@ -259,13 +321,16 @@ def figures(rec):
     return out
 
 
-FORMATS = {"errors": "{:d}", "reset_errors": "{:d}", "blocked_errors": "{:d}"}
+FORMATS = {"errors": "{:d}", "reset_errors": "{:d}", "blocked_errors": "{:d}",
+           "latches_uncleared": "{:d}"}
 
 
 def main():
     try:
         rec = wave.read(wave.run_dir() / RECORD)
         found = figures(rec)
+        releases = rec.crossings("v(rst_n)", logic.supply(rec) / 2, "rise")
+        found["latches_uncleared"] = latch.figure(wave.run_dir() / latch.RECORD, releases)
     except wave.WaveError as e:
         print(f"sleep measure failed: {e}", file=sys.stderr)
         return 1

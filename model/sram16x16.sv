@@ -10,6 +10,7 @@ module sram16x16 (
     input  logic        ACC_EN,
     input  logic        PARK,
     input  logic        S_REQ,
+    input  logic        ISO,
     output real         ACCESS_NS,
     output real         ARRAY_SLEEP_PA
 );
@@ -104,9 +105,9 @@ module sram16x16 (
     assign ARRAY_SLEEP_PA = (S_REQ === 1'b1) ? WORDS * BITS * leak_bit_pa : 0.0;
 
     // accesses: CE, WE, A, D and ACC_EN as ctl's input latches hold them at
-    // the rising edge. Q keeps the last read through writes, blocked
-    // accesses, sleep and reset. An access while parked or asleep, or with
-    // an unknown control input, leaves the word written and Q unknown.
+    // the rising edge, none while ISO is 1. Q keeps the last read through
+    // writes, blocked accesses and sleep. An access while parked or asleep,
+    // or with an unknown control input, leaves the word written and Q unknown.
     int unsigned reads = 0;
     realtime read_edge, last_fall;
     logic [31+BITS:0] delivered;
@@ -117,7 +118,7 @@ module sram16x16 (
 
     always @(posedge CLK) begin
         logic take, legal;
-        take = CE & ACC_EN;
+        take = CE & ACC_EN & ~ISO;
         legal = take === 1'b1 && PARK === 1'b0 && S_REQ === 1'b0
                 && !$isunknown(WE) && !$isunknown(A);
         if (legal && WE) begin
@@ -140,6 +141,13 @@ module sram16x16 (
             end
         end
     end
+
+    // ISO clears read_sense's latch (Q = 0) and drops a read in flight
+    always @(ISO)
+        if (ISO !== 1'b0) begin
+            reads = reads + 1;
+            Q = (ISO === 1'b1) ? '0 : 'x;
+        end
 
     // a read's word reaches Q unless a later read has begun. The macro's
     // output latch closes after CLK falls, so a word arriving later than

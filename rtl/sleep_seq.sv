@@ -6,10 +6,11 @@ module sleep_seq (
     output logic s_req,
     output logic park,
     output logic acc_en,
-    output logic ready
+    output logic ready,
+    output logic iso_req
 );
 
-    // the state after reset (all 0) wakes at the next edge
+    // the state after reset (all 0, iso_req 1) wakes at the next edge
     logic enter, stay;
 
     assign enter = acc_en && sleep_req && !ce;  // idle edge, awake
@@ -17,15 +18,17 @@ module sleep_seq (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            s_req  <= 1'b0;
-            park   <= 1'b0;
-            acc_en <= 1'b0;
-            ready  <= 1'b0;
+            s_req   <= 1'b0;
+            park    <= 1'b0;
+            acc_en  <= 1'b0;
+            ready   <= 1'b0;
+            iso_req <= 1'b1;
         end else begin
-            park   <= enter || stay;
-            s_req  <= stay;
-            acc_en <= !(enter || stay);
-            ready  <= !(enter || stay);
+            park    <= enter || stay;
+            s_req   <= stay;
+            acc_en  <= !(enter || stay);
+            ready   <= !(enter || stay);
+            iso_req <= 1'b0;
         end
     end
 

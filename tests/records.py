@@ -1,7 +1,7 @@
 """Synthetic wrdata records with known answers, for the measures' tests."""
 import numpy as np
 
-from measure import program as P
+from measure import latch, program as P
 
 
 def write(path, names, columns):
@@ -62,3 +62,17 @@ def macro_record(path, cycles, vdd=1.2, access_ns=2.0, bit_delay=None, flips=(),
         names.append(n)
         cols.append(col(t) if callable(col) else col)
     return write(path, names, cols)
+
+
+def latch_record(path, times, vdd=0.9, values=None, iso=0.9):
+    """A latch record as the sleep bench prints it: a vdd line, then one
+    block a sample time with ISO at iso x vdd and every latch node at its
+    cleared rail. values: {(sample number, node): volts} that replace them."""
+    lines = [f"vdd {vdd:.6G}"]
+    for i, time in enumerate(times):
+        lines += [f"sample {time:.6G}", f"iso {iso * vdd:.6G}"]
+        for name, level in latch.NODES.items():
+            lines.append(f"{name} {(values or {}).get((i, name), level * vdd):.6G}")
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return path

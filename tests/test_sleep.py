@@ -1,5 +1,6 @@
 """Tests of the sleep measure (measure/sleep.py) on the sleep bench's schedule."""
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -9,7 +10,7 @@ import numpy as np
 import pytest
 
 from measure import program as P, sleep, wave
-from tests.records import ramp_wave, write
+from tests.records import latch_record, ramp_wave, write
 
 CASES = Path(__file__).parent / "cases"
 VDD = 0.9
@@ -29,6 +30,10 @@ SLEEP3 = (146, 148)                                 # S_REQ up at edge 146, down
 SLEEP4_UP = 151                                     # S_REQ up at edge 151
 RST2_LOW, RST2_HIGH = 1515e-9, 1517e-9              # reset pulse inside the fourth sleep
 LATE_READS = {149: 5, 153: 12}
+CLEAR = 0.5e-9                                      # reset's fall to Q cleared
+ISO_FALL = 0.5e-9                                   # first edge after a release to the fall of ISO
+PARKED = (1418e-9, 1419.9e-9)                       # the contention window of the first reset in a sleep
+IDD = 40e-6                                         # supply current delivered, default
 # accesses presented while READY = 0: edge -> (op, word); writes carry the complement
 FORCED = {**{k: ("R", 13) for k in (120, 121)},
           **{k: ("W", 3) for k in (140, 141, 142)},
@@ -55,7 +60,8 @@ def bump(t, t0, height, width=1e-9):
 
 def sleep_record(path, access=2.0e-9, bit_delay=None, flips=(), stuck=(), drop=(),
                  sleep_edges=SLEEP1, dips=(0.10, 0.15), rises=(0.05, 0.02),
-                 reset=True, omit=(), landed=(), written=(), unforced=()):
+                 reset=True, omit=(), landed=(), written=(), unforced=(), clear=True,
+                 clear_delay=CLEAR, idd=((0.0, -IDD),), iso_fall=edge(142) + ISO_FALL):
     """A record of an ideal macro through the sleep bench's schedule.
     bit_delay: {bit: extra s} on every read; flips: {(edge, bit)} read
     inverted; stuck: {(edge, bit)} bits that keep their old value on that
@@ -65,17 +71,28 @@ def sleep_record(path, access=2.0e-9, bit_delay=None, flips=(), stuck=(), drop=(
     falls there either way); omit: column names left out; landed: {(edge,
     bit)} Q bits that a blocked read toggles, `access` after that edge;
     written: words whose blocked write landed (read back as the complement
-    after it); unforced: forced edges left out (CE low there)."""
+    after it); unforced: forced edges left out (CE low there); clear: every
+    reset clears Q, clear_delay after the fall of RST_N; idd: (time, A)
+    steps of i(vdd); iso_fall: the fall of ISO after the reset in the
+    second sleep."""
     reads = {**PRE_READ, **WAKE_READS, **RESET_READS, **LATE_READS}
     for k in drop:
         reads.pop(k)
     forced = {k: v for k, v in FORCED.items() if k not in unforced}
     landed_at = {k: max(e for e, (op, w) in FORCED.items() if op == "W" and w == k)
                  for k in written}
-    # Q events: legal reads, and the bits a blocked read toggled
+    # Q events: legal reads, the bits a blocked read toggled, and the clears
+    resets = ([RST_LOW] if reset else []) + [RST2_LOW]
+    moments = sorted([(edge(k), k) for k in set(reads) | {e for e, _ in landed}]
+                     + [(t, None) for t in (resets if clear else [])])
     q_ev = {b: [] for b in range(P.BITS)}
     level = {b: 0 for b in range(P.BITS)}
-    for k in sorted(set(reads) | {e for e, _ in landed}):
+    for time, k in moments:
+        if k is None:
+            for b in range(P.BITS):
+                level[b] = 0
+                q_ev[b].append((time + clear_delay, 0))
+            continue
         for b in range(P.BITS):
             if k in reads:
                 w = reads[k]
@@ -87,7 +104,7 @@ def sleep_record(path, access=2.0e-9, bit_delay=None, flips=(), stuck=(), drop=(
             else:
                 lv = level[b] ^ ((k, b) in landed)
             level[b] = lv
-            q_ev[b].append((edge(k) + access + (bit_delay or {}).get(b, 0.0), lv))
+            q_ev[b].append((time + access + (bit_delay or {}).get(b, 0.0), lv))
     # pins: valid from 1 ns before each edge to 0.3 ns after (held in between here)
     ce_ev, we_ev, a_ev = [], [], {i: [] for i in range(4)}
     for k in range(1, LAST_EDGE + 1):
@@ -110,12 +127,16 @@ def sleep_record(path, access=2.0e-9, bit_delay=None, flips=(), stuck=(), drop=(
               (edge(139) + TCO, 0), (edge(142) + TCO, 1),
               (edge(145) + TCO, 0), (edge(148) + TCO, 1),
               (edge(150) + TCO, 0), (edge(152) + TCO, 1)]
+    iso_ev = [(edge(1) + ISO_FALL, 0), (RST2_LOW + 0.2e-9, 1), (edge(152) + ISO_FALL, 0)]
+    if reset:
+        iso_ev += [(RST_LOW + 0.2e-9, 1), (iso_fall, 0)]
     clk_ev = []
     for k in range(1, LAST_EDGE + 1):
         if k not in CLOCK_STOPPED:
             clk_ev += [(edge(k), 1), (edge(k) + T / 2, 0)]
     # a time grid dense at every ramp, sparse elsewhere
-    marks = [te for ev in [clk_ev, ce_ev, we_ev, s_ev, rst_ev, rdy_ev, *a_ev.values(), *q_ev.values()]
+    marks = [te for ev in [clk_ev, ce_ev, we_ev, s_ev, rst_ev, rdy_ev, iso_ev, idd,
+                           *a_ev.values(), *q_ev.values()]
              for te, _ in ev]
     marks += [s_dn1 + 1e-9 + d for d in np.linspace(-0.5e-9, 0.5e-9, 11)]
     grid = [np.linspace(0, STOP, 400)]
@@ -131,6 +152,8 @@ def sleep_record(path, access=2.0e-9, bit_delay=None, flips=(), stuck=(), drop=(
         "v(rst_n)": ramp_wave(t, rst_ev, 0, VDD),
         "v(ready)": ramp_wave(t, rdy_ev, 0, VDD),
         "v(s_req)": ramp_wave(t, s_ev, 0, VDD),
+        "v(xm.xtop.iso)": ramp_wave(t, iso_ev, 1, VDD),
+        "i(vdd)": ramp_wave(t, idd[1:], idd[0][1], 1.0),
         **{f"v(q{b})": ramp_wave(t, q_ev[b], 0, VDD) for b in range(P.BITS)},
         Q1: VDD - bump(t, s_dn1 + 1e-9, dips[0]),
         Q1B: VDD - bump(t, s_dn1 + 1e-9, dips[1]),
@@ -285,12 +308,88 @@ def test_blocked_write_without_a_later_read_counts_its_real_bits(tmp_path):
     set(FORCED),                  # no forced access at all
     {146, 147, 148},              # no blocked write at a wake edge
     {151, 152},                   # no blocked read after a reset
+    {151},                        # no blocked read before the reset
     {121},                        # the read run stops before the wake edge
     {142},                        # the write run stops before the first edge after the reset
 ])
 def test_missing_forced_accesses_fail(tmp_path, unforced):
     with pytest.raises(wave.WaveError, match="blocked"):
         figures(sleep_record(tmp_path / "sleep.txt", unforced=unforced))
+
+
+# blocked reads around a reset, which clears Q
+
+def test_blocked_read_around_a_reset_that_does_not_clear_q_counts(tmp_path):
+    # Q keeps word 5's 0xAAAA through the reset at 1515 ns: its eight ones count
+    f = figures(sleep_record(tmp_path / "sleep.txt", clear=False))
+    assert f["blocked_errors"] == 8
+    assert f["errors"] == 0 and f["reset_errors"] == 0
+
+
+def test_q_cleared_after_the_release_counts(tmp_path):
+    # the clear lands 2.5 ns after the fall of RST_N, past its release
+    f = figures(sleep_record(tmp_path / "sleep.txt", clear_delay=2.5e-9))
+    assert f["blocked_errors"] == 8
+
+
+def test_q_between_levels_at_the_release_counts(tmp_path):
+    # bit 1 sits at 0.3 x VDD around the release and reaches 0 later, never crossing VDD/2
+    path = sleep_record(tmp_path / "sleep.txt")
+    names, data = wave.table(path)
+    near = (data[:, 0] >= RST2_HIGH - EDGE) & (data[:, 0] <= RST2_HIGH + EDGE)
+    data[near, names.index("v(q1)")] = 0.3 * VDD
+    write(path, names, list(data.T))
+    assert figures(path)["blocked_errors"] == 1
+
+
+@pytest.mark.parametrize("bit", [4, 5])
+def test_blocked_read_after_the_reset_raising_a_bit_counts(tmp_path, bit):
+    # Q is 0 after the reset, so the toggle at edge 152 raises either bit
+    f = figures(sleep_record(tmp_path / "sleep.txt", landed={(152, bit)}))
+    assert f["blocked_errors"] == 1
+
+
+@pytest.mark.parametrize("landed,count", [
+    ({(151, 0)}, 1),                        # bit 0 moved before the reset only
+    ({(151, 0), (152, 0)}, 1),              # bit 0 fails both parts, counted once
+    ({(151, 0), (151, 3), (152, 8)}, 3),
+])
+def test_blocked_read_before_and_after_the_reset(tmp_path, landed, count):
+    f = figures(sleep_record(tmp_path / "sleep.txt", landed=landed))
+    assert f["blocked_errors"] == count
+
+
+# supply current while the reset parks the macro
+
+def test_parked_current_known_constant(tmp_path):
+    f = figures(sleep_record(tmp_path / "sleep.txt", idd=((0.0, -25e-6),)))
+    assert f["reset_idd_ua"] == pytest.approx(25.0, rel=1e-3)
+
+
+def test_parked_current_sign(tmp_path):
+    # current into the source's + terminal is current the source takes in
+    f = figures(sleep_record(tmp_path / "sleep.txt", idd=((0.0, 30e-6),)))
+    assert f["reset_idd_ua"] == pytest.approx(-30.0, rel=1e-3)
+
+
+def test_parked_current_takes_its_window_only(tmp_path):
+    # 1 mA outside the window; 20 uA for 0.5 ns and 80 uA for 1.4 ns inside it
+    start, stop = PARKED
+    steps = ((0.0, -1e-3), (start - 0.5e-9, -20e-6), (start + 0.5e-9, -80e-6),
+             (stop + EDGE / 2, -1e-3))
+    f = figures(sleep_record(tmp_path / "sleep.txt", idd=steps))
+    assert f["reset_idd_ua"] == pytest.approx((0.5 * 20 + 1.4 * 80) / 1.9, rel=2e-3)
+
+
+def test_parked_current_left_out_when_iso_falls_inside(tmp_path):
+    f = figures(sleep_record(tmp_path / "sleep.txt", iso_fall=1419e-9))
+    assert f["reset_idd_ua"] is None and f["blocked_errors"] == 0
+
+
+@pytest.mark.parametrize("column", ["i(vdd)", "v(xm.xtop.iso)"])
+def test_missing_current_or_iso_fails(tmp_path, column):
+    with pytest.raises(wave.WaveError, match=re.escape(column)):
+        figures(sleep_record(tmp_path / "sleep.txt", omit={column}))
 
 
 def test_missing_ready_fails(tmp_path):
@@ -304,20 +403,55 @@ def run_main(folder):
                           capture_output=True, text=True, cwd=Path(__file__).parents[1])
 
 
+def latch_samples():
+    """ISO's fall after each release of RST_N, where the bench samples the latches."""
+    return [edge(k) + ISO_FALL for k in (1, 142, 152)]
+
+
 def test_main_prints_figures(tmp_path):
     sleep_record(tmp_path / "sleep.txt", bit_delay={15: 1.1e-9}, flips={(124, 15)})
+    latch_record(tmp_path / "latch.txt", latch_samples(), vdd=VDD)
     r = run_main(tmp_path)
     assert r.returncode == 0, r.stderr
     values = dict(line.split(" = ") for line in r.stdout.splitlines())
     assert values["errors"] == "1" and values["reset_errors"] == "0"
-    assert values["blocked_errors"] == "0"
+    assert values["blocked_errors"] == "0" and values["latches_uncleared"] == "0"
     assert float(values["wake_ns"]) == pytest.approx(12.75, abs=0.01)
+    assert float(values["reset_idd_ua"]) == pytest.approx(IDD * 1e6, rel=1e-3)
+
+
+def test_main_prints_uncleared_latches(tmp_path):
+    sleep_record(tmp_path / "sleep.txt")
+    latch_record(tmp_path / "latch.txt", latch_samples(), vdd=VDD,
+                 values={(0, "xm.xtop.xwd2.m"): VDD / 2, (2, "xm.xtop.xctl.cel"): VDD})
+    r = run_main(tmp_path)
+    assert r.returncode == 0, r.stderr
+    assert "latches_uncleared = 2" in r.stdout.splitlines()
 
 
 def test_main_prints_no_wake_when_a_bit_stays(tmp_path):
     sleep_record(tmp_path / "sleep.txt", stuck={(122, 0)})
+    latch_record(tmp_path / "latch.txt", latch_samples(), vdd=VDD)
     r = run_main(tmp_path)
     assert r.returncode == 0 and "wake_ns" not in r.stdout and "errors = 1" in r.stdout
+
+
+def test_main_prints_no_contention_when_iso_falls_early(tmp_path):
+    sleep_record(tmp_path / "sleep.txt", iso_fall=1419e-9)
+    latch_record(tmp_path / "latch.txt", latch_samples(), vdd=VDD)
+    r = run_main(tmp_path)
+    assert r.returncode == 0, r.stderr
+    assert "reset_idd_ua" not in r.stdout and "blocked_errors = 0" in r.stdout
+
+
+@pytest.mark.parametrize("samples", [latch_samples()[:2], None])
+def test_main_fails_on_a_bad_latch_record(tmp_path, samples):
+    # one sample short, or no latch record at all
+    sleep_record(tmp_path / "sleep.txt")
+    if samples is not None:
+        latch_record(tmp_path / "latch.txt", samples, vdd=VDD)
+    r = run_main(tmp_path)
+    assert r.returncode != 0 and r.stdout == ""
 
 
 def test_main_fails_without_record(tmp_path):

@@ -86,7 +86,11 @@ def main(argv):
     print(f"VCLK clk_s 0 pulse(0 {{vdd}} {P.PERIOD - EDGE / 2:.3f}n {EDGE}n {EDGE}n "
           f"{P.HIGH - EDGE:.3f}n {P.PERIOD}n)")
     print(f"RCLK clk_s CLK {R_SRC}")
-    print(f"VRST rst_s 0 pwl(0 0 {P.RESET_END - EDGE / 2:.3f}n 0 {P.RESET_END + EDGE / 2:.3f}n {{vdd}})")
+    rst = f"0 0 {P.RESET_END - EDGE / 2:.3f}n 0 {P.RESET_END + EDGE / 2:.3f}n {{vdd}}"
+    for fall, rise in P.RESETS[name]:
+        rst += (f" {fall - EDGE / 2:.3f}n {{vdd}} {fall + EDGE / 2:.3f}n 0"
+                f" {rise - EDGE / 2:.3f}n 0 {rise + EDGE / 2:.3f}n {{vdd}}")
+    print(f"VRST rst_s 0 pwl({rst})")
     print(f"RRST rst_s RST_N {R_SRC}")
     print("VSLP slp_s 0 0")
     print(f"RSLP slp_s SLEEP_REQ {R_SRC}")

@@ -1,11 +1,11 @@
 * sleep_seq: rtl/sleep_seq.sv through d_cosim (Icarus), one instance per run
-.subckt sleep_seq CLK RST_N SLEEP_REQ CE S_REQ PARK ACC_EN READY VDD VSS
+.subckt sleep_seq CLK RST_N SLEEP_REQ CE S_REQ PARK ACC_EN READY ISO_REQ VDD VSS
 
 Ain [%vd(CLK VSS) %vd(RST_N VSS) %vd(SLEEP_REQ VSS) %vd(CE VSS)]
 + [clk_d rst_d slp_d ce_d] seq_adc
-Aseq [clk_d rst_d slp_d ce_d] [sreq_d park_d accen_d ready_d] seq_rtl
-Aout [sreq_d park_d accen_d ready_d]
-+ [%vd(S_REQ VSS) %vd(PARK VSS) %vd(ACC_EN VSS) %vd(READY VSS)] seq_dac
+Aseq [clk_d rst_d slp_d ce_d] [iso_d sreq_d park_d accen_d ready_d] seq_rtl
+Aout [iso_d sreq_d park_d accen_d ready_d]
++ [%vd(ISO_REQ VSS) %vd(S_REQ VSS) %vd(PARK VSS) %vd(ACC_EN VSS) %vd(READY VSS)] seq_dac
 
 * The bridges take their levels from {vdd}, so VDD carries no current.
 * The 300 ps delay with the 1 ps adc and half the 100 ps edge gives

@@ -7,7 +7,7 @@ module model_tb;
     localparam real PERIOD = 10.0;
     localparam logic [3:0] FAR = 4'd15;
 
-    logic CLK = 0, CE = 0, WE = 0, ACC_EN = 1, PARK = 0, S_REQ = 0;
+    logic CLK = 0, CE = 0, WE = 0, ACC_EN = 1, PARK = 0, S_REQ = 0, ISO = 0;
     logic [3:0] A = 0;
     logic [15:0] D = 0;
     logic [15:0] Q;

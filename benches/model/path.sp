@@ -54,10 +54,11 @@ XH3 lo_d wblb1 vdd 0 blhold
 
 * column periphery and the next stage on Q
 XPC0 pch_n prk rbl0 vdd 0 precharge
-XRS0 rbl0 ren q0 vdd 0 read_sense
+* ISOB high: the latch clear is off
+XRS0 rbl0 ren vdd q0 vdd 0 read_sense
 XQL0 q0 vddl 0 qload
 XPC1 pch_n prk rbl1 vdd 0 precharge
-XRS1 rbl1 ren q1 vdd 0 read_sense
+XRS1 rbl1 ren vdd q1 vdd 0 read_sense
 XQL1 q1 vddl 0 qload
 
 * word 15 holds ones (both RBLs fall), every other row zeros; Q starts at 0

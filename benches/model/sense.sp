@@ -16,7 +16,8 @@ RRBL rbl_d rbl 200
 VREN ren_d 0 {vdd}
 RREN ren_d ren 200
 
-XRS rbl ren q vdd 0 read_sense
+* ISOB high: the latch clear is off
+XRS rbl ren vdd q vdd 0 read_sense
 XQL q vddl 0 qload
 
 .control

@@ -16,7 +16,7 @@ module seq_bench;
     logic [3:0] a = 4'd0;
     logic [15:0] d = 16'd0;
     wire [15:0] q;
-    wire s_req, park, acc_en, ready;
+    wire s_req, park, acc_en, ready, iso_req;
 
     sleep_seq u_seq (
         .clk      (clk),
@@ -26,7 +26,8 @@ module seq_bench;
         .s_req    (s_req),
         .park     (park),
         .acc_en   (acc_en),
-        .ready    (ready)
+        .ready    (ready),
+        .iso_req  (iso_req)
     );
 
     sram16x16 u_mem (
@@ -38,7 +39,8 @@ module seq_bench;
         .Q     (q),
         .ACC_EN(acc_en),
         .PARK  (park),
-        .S_REQ (s_req)
+        .S_REQ (s_req),
+        .ISO   (iso_req)
     );
 
     // rising edges at 15, 25, ... ns; the host drives at the falling edges
@@ -67,16 +69,24 @@ module seq_bench;
     int entries = 0, delayed_entries = 0, wakes = 0, wake_accesses = 0;
     int blocked_parked = 0, blocked_asleep = 0, blocked_reset = 0, blocked_release = 0;
     int resets_awake = 0, resets_parked = 0, resets_asleep = 0, pulses = 0;
-    int writes_done = 0;
+    int writes_done = 0, iso_falls = 0;
     logic woke = 1'b0;
 
-    function automatic logic [3:0] expected(state_t s);
-        // {s_req, park, acc_en, ready}
+    // when ISO, READY and ACC_EN last moved
+    realtime edge_time = -1.0, iso_fall_time = -1.0;
+    realtime ready_rise_time = -1.0, acc_en_rise_time = -1.0;
+    always @(posedge clk) edge_time = $realtime;
+    always @(negedge iso_req) iso_fall_time = $realtime;
+    always @(posedge ready) ready_rise_time = $realtime;
+    always @(posedge acc_en) acc_en_rise_time = $realtime;
+
+    function automatic logic [4:0] expected(state_t s);
+        // {s_req, park, acc_en, ready, iso_req}
         case (s)
-            AWAKE:   return 4'b0011;
-            PARKED:  return 4'b0100;
-            ASLEEP:  return 4'b1100;
-            default: return 4'b0000;
+            AWAKE:   return 5'b00110;
+            PARKED:  return 5'b01000;
+            ASLEEP:  return 5'b11000;
+            default: return 5'b00001;
         endcase
     endfunction
 
@@ -87,13 +97,23 @@ module seq_bench;
     endtask
 
     task automatic check_outputs(input string where);
-        logic [3:0] seen;
-        seen = {s_req, park, acc_en, ready};
-        for (int i = 0; i < 4; i++)
+        logic [4:0] seen;
+        seen = {s_req, park, acc_en, ready, iso_req};
+        for (int i = 0; i < 5; i++)
             if (seen[i] !== 1'b0 && seen[i] !== 1'b1) unknown_outputs++;
         if (seen !== expected(state))
-            fail($sformatf("%s: s_req park acc_en ready = %b, expected %b (%s)",
+            fail($sformatf("%s: s_req park acc_en ready iso_req = %b, expected %b (%s)",
                            where, seen, expected(state), state.name()));
+    endtask
+
+    // only a reset raises ISO
+    always @(posedge iso_req)
+        if (rst_n === 1'b1) fail($sformatf("ISO rose to %b with RST_N high", iso_req));
+
+    // ISO clears read_sense's latch
+    task automatic enter_reset();
+        state = RESET;
+        q_ref = '0;
     endtask
 
     task automatic check_q(input string where);
@@ -114,7 +134,7 @@ module seq_bench;
             ASLEEP: resets_asleep++;
             default: ;
         endcase
-        state = RESET;
+        enter_reset();
     endtask
 
     // the rising edge: an access is taken only where READY was 1 before it
@@ -149,6 +169,15 @@ module seq_bench;
                 default: if (sleep_req) state = ASLEEP; else state = AWAKE;
             endcase
 
+        // ISO falls, and READY and ACC_EN rise, at the first edge after the release
+        if (previous == RESET && state == AWAKE) begin
+            if (iso_fall_time != edge_time || ready_rise_time != edge_time
+                || acc_en_rise_time != edge_time)
+                fail($sformatf("release edge %0.1f ns: ISO fell at %0.1f, READY and ACC_EN rose at %0.1f, %0.1f",
+                               edge_time, iso_fall_time, ready_rise_time, acc_en_rise_time));
+            iso_falls++;
+        end
+
         if (previous == AWAKE && state == PARKED) entries++;
         if (previous == AWAKE && sleep_req === 1'b1 && ce === 1'b1) delayed_entries++;
         if ((previous == PARKED || previous == ASLEEP) && state == AWAKE) begin
@@ -168,7 +197,7 @@ module seq_bench;
         we = write;
         a = addr;
         d = data;
-        if (rst_n !== 1'b1) state = RESET;
+        if (rst_n !== 1'b1) enter_reset();
 
         #1 check_outputs("fall + 1 ns");
         check_q("fall + 1 ns");
@@ -179,6 +208,7 @@ module seq_bench;
             pulses++;
             rst_n = 1'b0;
             #1 check_outputs("inside a reset pulse");
+            check_q("inside a reset pulse");
             #0.5 rst_n = 1'b1;
             #1.5;
         end else begin
@@ -248,7 +278,7 @@ module seq_bench;
         // reset at time 0, before any edge, with SLEEP_REQ and CE unknown;
         // #0 lets every always block reach its event control first
         #0 rst_n = 1'b0;
-        state = RESET;
+        enter_reset();
         #1 check_outputs("reset at time 0");
         #9;
 
@@ -331,6 +361,7 @@ module seq_bench;
         entries = 0; delayed_entries = 0; wakes = 0; wake_accesses = 0;
         blocked_parked = 0; blocked_asleep = 0; blocked_reset = 0; blocked_release = 0;
         resets_awake = 0; resets_parked = 0; resets_asleep = 0; pulses = 0; writes_done = 0;
+        iso_falls = 0;
         sleep = 1'b0;
         low_left = 0;
         for (int i = 0; i < RANDOM_CYCLES; i++) begin
@@ -362,6 +393,7 @@ module seq_bench;
         coverage("reset_asleep", resets_asleep);
         coverage("reset_pulses", pulses);
         coverage("writes", writes_done);
+        coverage("iso_falls", iso_falls);
 
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);

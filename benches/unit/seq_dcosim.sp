@@ -17,14 +17,15 @@ Vce ce_s 0 PWL(0 0 14.95n 0 15.05n {vdd} 24.95n {vdd} 25.05n 0
 + 44.95n 0 45.05n {vdd} 64.95n {vdd} 65.05n 0)
 Rce ce_s ce 200
 
-Xseq clk rst_n sleep_req ce s_req park acc_en ready vdd 0 sleep_seq
+Xseq clk rst_n sleep_req ce s_req park acc_en ready iso_req vdd 0 sleep_seq
 * next stages: one kit inverter each
 Xl1 s_req_b s_req vdd 0 sg13g2_inv_1
 Xl2 park_b park vdd 0 sg13g2_inv_1
 Xl3 acc_en_b acc_en vdd 0 sg13g2_inv_1
 Xl4 ready_b ready vdd 0 sg13g2_inv_1
+Xl5 iso_req_b iso_req vdd 0 sg13g2_inv_1
 
-.save v(clk) v(rst_n) v(sleep_req) v(ce) v(s_req) v(park) v(acc_en) v(ready)
+.save v(clk) v(rst_n) v(sleep_req) v(ce) v(s_req) v(park) v(acc_en) v(ready) v(iso_req)
 .tran 10p 130n
 
 .csparam vh={vdd/2}
@@ -39,14 +40,15 @@ meas tran trdy3 when v(ready)=vh fall=1
 let tco_rise_ns = (trdy1 - tclk1)*1e9
 let tco_fall_ns = (trdy3 - tclk3)*1e9
 print tco_rise_ns tco_fall_ns
-* expected crossings: the edge (ns) that moves each output, 95 ns being the
-* reset pulse; each must come 0.25 to 0.45 ns after it, with no other crossing
+* expected crossings: the edge (ns) that moves each output, 0 and 95 ns being
+* the resets; each must come 0.25 to 0.45 ns after it, with no other crossing
 compose e_s_req values 40 70 90 95
 compose e_park values 30 70 80 95 110 120
 compose e_acc_en values 10 30 70 80 100 110 120
 compose e_ready values 10 30 70 80 100 110 120
+compose e_iso_req values 0 10 95 100
 let seq_errors = 0
-foreach sig s_req park acc_en ready
+foreach sig s_req park acc_en ready iso_req
   let e = e_$sig
   let d = v($sig) gt vh
   let n = length(d)
@@ -70,6 +72,6 @@ foreach sig s_req park acc_en ready
   end
 end
 print seq_errors
-wrdata seq_dcosim.txt v(clk) v(rst_n) v(sleep_req) v(ce) v(s_req) v(park) v(acc_en) v(ready)
+wrdata seq_dcosim.txt v(clk) v(rst_n) v(sleep_req) v(ce) v(s_req) v(park) v(acc_en) v(ready) v(iso_req)
 .endc
 .end

@@ -21,7 +21,7 @@ VPARK park0 0 0
 RPARK park0 PARK 200
 VQ15 q15 0 PWL(0 0 11n 0 11.1n {vdd} 21n {vdd} 21.1n 0 31n 0 31.1n {vdd})
 
-XCTL CLK CE WE A0 A1 A2 A3 ACC_EN PARK AL0 AL1 AL2 AL3 ENB WEN WENB REN PCH_N CKI CKIB PRK vdd 0 ctl
+XCTL CLK CE WE A0 A1 A2 A3 ACC_EN PARK 0 AL0 AL1 AL2 AL3 ENB WEN WENB REN PCH_N CKI CKIB PRK vdd vdd 0 ctl
 * ctl output wires
 XCAL0 AL0 0 cparasitic c=9f
 XCAL1 AL1 0 cparasitic c=9f
@@ -113,7 +113,8 @@ XLL15 WWL15 RWL15 0 wlload
 
 * column under test
 XPC PCH_N PRK RBL vdd 0 precharge
-XRS RBL REN Q vdd 0 read_sense
+* ISOB high: the latch clear is off
+XRS RBL REN vdd Q vdd 0 read_sense
 * RBL wire, its coupling to the steady WBL and WBLB taken to ground
 XCRBL RBL 0 cparasitic c=34f
 * read ports; q of rows 0-14 at VDD, the keeper's worst case

@@ -3,7 +3,7 @@ VDDB vddb 0 {vdd}
 VDDL vddl 0 {vdd}
 VREQ req0 0 PWL(0 0 2n 0 2.1n {vdd} 12n {vdd} 12.1n 0 22n 0 22.1n {vdd})
 RREQ req0 S_REQ 200
-X1 S_REQ S SB vddb 0 sleep_buffer
+X1 S_REQ 0 0 S SB ISO ISOB PG_N vddb 0 sleep_buffer
 * S load: 512 gates, channel ends at VDD (the larger load)
 XLS vddl S vddl vddl sg13_lv_pmos w=76.8u l=1u as=26.1p ad=26.1p ps=154.3u pd=154.3u
 XCS S 0 cparasitic c=420f

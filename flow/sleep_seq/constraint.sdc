@@ -29,3 +29,8 @@ set_output_delay -clock CLK -min 0.0 [get_ports s_req]
 # the host reads ready at the falling edge, where it sets the next access
 set_output_delay -clock CLK -clock_fall -max 1.0 [get_ports ready]
 set_output_delay -clock CLK -clock_fall -min 0.0 [get_ports ready]
+
+# iso_req parks ctl through the sleep buffer, given 2 ns here, and must be
+# low before the falling edge starts the precharge
+set_output_delay -clock CLK -clock_fall -max 2.0 [get_ports iso_req]
+set_output_delay -clock CLK -clock_fall -min 0.0 [get_ports iso_req]
