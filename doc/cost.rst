@@ -125,6 +125,31 @@ column from 42; reltol 2e-3 cut the march by 17 % and the sleep bench by
 stretch of the sleep bench from 4,539 points to 890 at ss; and the sleep
 bench lost the 14 reads after the reset that no figure needed.
 
+The periphery behind its header
+-------------------------------
+
+With the periphery behind its header and every latch cleared by ISO, the
+whole-macro decks take Gear steps at XSPICE's trtol of 1, the march and
+sleep decks ``rshunt=1e9`` and the sleep deck a 0.2 ns step bound
+(``failures.rst`` items 17 and 20 to 22). That costs Newton iterations:
+43,634 to 52,817 a march run against 32,271 to 40,016 for the landed
+decks, and 50,431 to 52,815 a sleep run against 30,435 to 35,574, in R14
+and in ``signoff sim`` runs of the same decks, which gave the same counts.
+At ff the sleep deck took 50,431 iterations against 38,931 with a 5 ns
+bound, Gear steps and no shunts, on the cells before ISOB moved to the
+sleep buffer. The 0.2 ns bound through the stopped clock is the likely
+main part of the difference; no run separated it.
+
+R14 (``.ci/run`` on a clean clone of f9512ff, empty HOME, ``CI=true``,
+the system's python3 first on PATH) took 18,875 s of CPU and 64.0 minutes
+on 8 cores, with up to ten scratch runs of the same decks beside it for
+its first 45 minutes. A Newton iteration cost 24 ms in the quieter scratch
+runs of the day against 17 ms in R7, so about 770,000 iterations come to
+13,000 to 18,500 s of CPU on a machine to themselves: over the 12,000 s
+ceiling at either speed, and more than the 120 minutes of CI on a 2-core
+machine at the slower one. The figures and what was tried stand in the
+ci_cpu row of ``signoff/pending``.
+
 Runs of the earlier stages
 --------------------------
 

@@ -11,11 +11,12 @@ free of disturb. A synthesisable sleep sequencer drives S, blocks accesses
 during wake-up and raises READY. The periphery runs from its own supply
 node behind a PMOS header, and every reset powers it up in a defined state.
 
-Unless a figure says otherwise, it comes from run **R10**: ``.ci/run`` on a
-clean clone of commit 68f2678 with an empty HOME, which runs ``signoff run``
-on both configurations. The plots come from run **P1**, ``make plots`` on a
-clean clone of commit edf6a4f, whose circuits and benches are those of R10,
-each plot naming its make target. In every bench that holds the array the
+Unless a figure says otherwise, it comes from run **R14**: ``.ci/run`` on a
+clean clone of commit f9512ff with an empty HOME, which runs ``signoff run``
+on both configurations. The plots of the read, the wake, the leakage and the
+march come from run **P1**, ``make plots`` on a clean clone of commit
+edf6a4f, before the periphery had its header, and the power-up plot from
+``make plot-powerup`` on f9512ff; each plot names its make target. In every bench that holds the array the
 60 real cells are the extraction of the drawn tile (capacitance only) and
 the periphery is its schematic with estimated wire loads. The leakage and
 SNM benches hold the cell's schematic, and the model's figures are named
@@ -66,17 +67,17 @@ read and must be valid before CLK falls, when the output latch closes.
 =========================  =================  =======================================
 parameter                  value              source
 =========================  =================  =======================================
-set-up of CE, WE, A, D     1 ns               march, every corner (R10)
-hold of CE, WE, A, D       0.3 ns             march, every corner (R10)
-access, ss 0.9 V -20 C     3.01 ns            read bench, whole macro (R10)
-access, tt 1.2 V 27 C      0.85 ns            read bench, whole macro (R10)
-read margin to CLK fall    1.99 ns at ss      read bench (R10); least 2.44 ns over 30
+set-up of CE, WE, A, D     1 ns               march, every corner (R14)
+hold of CE, WE, A, D       0.3 ns             march, every corner (R14)
+access, ss 0.9 V -20 C     3.18 ns            read bench, whole macro (R14)
+access, tt 1.2 V 27 C      0.90 ns            read bench, whole macro (R14)
+read margin to CLK fall    1.82 ns at ss      read bench (R14); least 2.39 ns over 30
                                               mismatch samples of one column
-wake to first read, ss     12.57 ns           sleep bench: release of S to the last
-                                              Q bit of word 15 (R10)
+wake to first read, ss     12.81 ns           sleep bench: release of S to the last
+                                              Q bit of word 15 (R14)
 =========================  =================  =======================================
 
-The access at every corner, from the model bench (R10): the model's stage sum
+The access at every corner, from the model bench (R14): the model's stage sum
 against a read of word 15 through the transistor read path (ctl, decoder,
 wordline driver, the extracted tile's column, precharge, read sense and
 output latch).
@@ -84,11 +85,11 @@ output latch).
 ======  ==============  ===================  =========  ==================
 corner  model, ns       transistors, ns      error, %   leakage a bit, pA
 ======  ==============  ===================  =========  ==================
-tt      0.871           0.889                2.03       15.75
-ss      2.933           2.979                1.55       0.953
-ff      0.601           0.604                0.57       493.9
-sf      2.106           2.135                1.36       3.587
-fs      1.695           1.722                1.57       128.9
+tt      0.878           0.892                1.62       15.75
+ss      2.952           2.998                1.52       0.953
+ff      0.606           0.610                0.66       493.9
+sf      2.119           2.150                1.42       3.587
+fs      1.709           1.730                1.22       128.9
 ======  ==============  ===================  =========  ==================
 
 Sleep and wake
@@ -130,19 +131,22 @@ parameter                                       value       source
 RST_N low to the last Q bit at 0, ss 0.9 V      1.56 ns     read bench, second reset (R14)
 reset pulse, least                              2 ns        the sleep bench's pulses at every
                                                             corner, 0.9 V (R14)
-VDDP drop in the read of all ones, ss 0.9 V     3.41 %      read bench (R14)
+VDDP drop in the read of all ones, ss 0.9 V     3.40 %      read bench (R14)
 ==============================================  ==========  ====================================
 
 .. image:: powerup_ss.png
    :alt: RST_N, ISO, VDDP and write driver 0's output latch through the power-up and a reset at ss
 
 The power-up and the reset after the measured read at ss, 0.9 V, -20 C
-(``make plot-powerup``).
+(``make plot-powerup`` on f9512ff, schematic periphery and extracted tile).
+VDDP follows VDD through the header once VDD passes a threshold, while ISO
+holds the output latch of write driver 0 at M = 0. The reset at 61 ns
+clears the M = 1 that the last write left.
 
 Results by corner
 -----------------
 
-The worst figure of each row at each corner, from R10's ``spec/values.csv``.
+The worst figure of each row at each corner, from R14's ``spec/values.csv``.
 Every row holds except leak_ratio and its stretch row. The march, read,
 wake, retention, reset, blocked-access and read-path rows are simulated
 with the extracted tile. The leakage and SNM rows hold the cell's schematic
@@ -180,13 +184,13 @@ Power
 =========================================  ====================  ================
 figure                                     value                 source
 =========================================  ====================  ================
-read energy, 16 bits, tt 1.2 V 27 C        1.77 pJ               read bench (R10)
-sleep leakage a bit, ff 1.32 V 85 C        493.9 pA              leak bench (R10),
+read energy, 16 bits, tt 1.2 V 27 C        1.74 pJ               read bench (R14)
+sleep leakage a bit, ff 1.32 V 85 C        493.9 pA              leak bench (R14),
                                                                  extracted tile
 256 bits, ff 1.32 V 85 C                   126.4 nA
 macro sleep current, ff 1.32 V 85 C        1,041 nA              standby (SB3)
 sleep leakage a bit, tt 1.2 V 27 C         15.75 pA              model bench's
-                                                                 leak run (R10),
+                                                                 leak run (R14),
                                                                  extracted tile
 256 bits, tt 1.2 V 27 C                    4.03 nA
 macro sleep current, tt 1.2 V 27 C         18.1 nA               standby (SB3)
@@ -194,7 +198,9 @@ macro sleep current, tt 1.2 V 27 C         18.1 nA               standby (SB3)
 
 The macro's sleep current is measured on its two supply pins by the standby
 bench (run SB3, ``standby.rst``, on commit 22d6bc4, whose circuits are
-those of R10). The periphery stays powered in sleep and
+those of R10). SB3 predates the periphery's header and ISO, and the standby
+bench has not been rerun since; the header is on in every mode, so the
+periphery still leaks through it in sleep. The periphery stays powered in sleep and
 carries most of it: 914.9 nA of the 1,041 nA at ff and 14.05 nA of the
 18.1 nA at tt.
 
@@ -211,9 +217,10 @@ against 12 and 7 times for the sleepy cell.
 Area
 ----
 
-The drawn tile of 2 by 2 cells is 153.8 um2 (LVS, R10), 38.4 um2 a bit, so
+The drawn tile of 2 by 2 cells is 153.8 um2 (LVS, R14), 38.4 um2 a bit, so
 the 16 by 16 array is 64 tiles, 9,841 um2. The periphery is not drawn. The
-routed sleep sequencer takes 296 um2 of cells in a 94 by 94 um block, whose
+routed sleep sequencer takes 392 um2 of cells (R14, clock tree included)
+in a 94 by 94 um block, whose
 size is set by the power grid of the PDK's stock flow.
 
 .. image:: ss_tile.png

@@ -280,8 +280,9 @@ where one is known.
        Points across each wake of VDDP come with the retention sleep.
      - the march at every corner and supply with the ramps typed and Gear
        steps; the sleep and read benches
-     - built. At review, with the ramp typed and the 57 ohm feed, the march
-       ran at ss, 1.32 V and sf, 0.9 V with 0 bits wrong
+     - in place: the march at all ten corner and supply points and the
+       sleep bench at five corners ran through with the ramps typed, 0
+       bits wrong (R14)
    * - R5-2
      - 669 nodes undecided after the reset at ss, 0.9 V (every column's
        write-driver and read_sense latches, ctl's input latches, the real
@@ -299,7 +300,9 @@ where one is known.
      - sleep bench row latch_clear (three resets, every corner, 0.9 V);
        read bench row latch_clear_read (tt) and fault C3 aimed at it; the
        march at every corner and supply
-     - built; latch_clear_read 0 at ss (``doc/failures.rst`` item 21)
+     - in place: latch_clear 0 at every corner, latch_clear_read 0 at tt,
+       fault C3 caught (16 latches) (R14); the decks' step settings in
+       ``doc/failures.rst`` items 21 and 22
    * - R5-3
      - The read bench writes word 15 at edge 2 after a reset released at
        4 ns. With ISO falling at the first edge and READY at the next,
@@ -317,7 +320,8 @@ where one is known.
        unknown output of the five); the march, read and sleep rows, on
        programs unchanged but for the read bench's second reset after its
        measured read
-     - built
+     - in place: seq_sim 0 failures and 0 unknown outputs; read_access
+       and read_energy met on the unchanged programs (R14)
    * - R5-4
      - A reset at ff, 1.32 V with the clock running: PARK falls at once
        while ISO holds the clamps, PCH_N follows CLK, and sixteen W 0.6
@@ -332,7 +336,10 @@ where one is known.
        phase after the reset inside the second sleep (ISO high, clock
        running), every corner at 0.9 V; the in-rush row comes with the
        retention sleep
-     - built; reset_idd_ua printed, with no limit
+     - in place: reset_idd_ua 42.0 uA at ff, 0.9 V (R14) and 43.1 uA at
+       ff, 1.32 V (run FF14, ``signoff sim`` of the sleep bench outside CI
+       on f9512ff, every row met), shunts included, against the review's
+       estimate of about 1.6 mA with no park; printed, with no limit
    * - R5-5
      - Wake at ss, 0.9 V: a write that changes every column draws about
        1 pC from VDDP, decoupling for a 10 % droop is about 12 pF, and
@@ -361,7 +368,8 @@ where one is known.
        (``doc/failures.rst`` item 21).
      - latch_clear and latch_clear_read; blocked_access (a write and a read
        presented at the first edge after each reset); reset_idd_ua
-     - built; latch_clear_read 0 at ss, against 32 with the first cut
+     - in place: latch_clear 0 at every corner, blocked_access 0 (R14);
+       latch_clear_read counted 32 with the first cut (item 21)
    * - R5-7
      - The latch row as first written (nodes between a quarter and three
        quarters of VDD at the first access edge): a missing write-driver
@@ -375,4 +383,4 @@ where one is known.
      - ``tests/test_latch.py`` (one latch undecided or in the opposite
        state counts one; a missing node, a garbled line or a sample taken
        with ISO low fails); fault C3 against latch_clear_read
-     - built
+     - in place: tests/test_latch.py passes; fault C3 caught (R14)

@@ -236,7 +236,8 @@ is said to come from the review that followed it.
     supply ramp of the whole-macro decks is typed with a point every 0.1 ns
     up to 5 ns, each a breakpoint. ISO clears every latch of the periphery
     from each reset until the first edge after its release (item 21). The
-    decks take Gear steps at XSPICE's default trtol of 1. The review had
+    decks take Gear steps at XSPICE's default trtol of 1, and the march and
+    sleep decks ``rshunt=1e9`` (item 22). The review had
     run the march with ``xtrtol=3`` at all ten corner and supply points,
     with the clears emulated by bench devices; on the design's own clears
     that setting stopped the march and the read bench (items 20 and 22).
@@ -321,10 +322,17 @@ Power-up state
     nodes of the stacks. On the same deck it passed the stop and took
     15,661 iterations to 200 ns, fewer than reltol 1e-3 (18,596), a
     0.05 ns bound (19,908) or damped trapezoidal steps (12,923, the
-    setting that stopped runs in item 17). The shunts add about 1 nA a
-    node, which no figure of the march measures. The read bench keeps
-    Gear steps without them, because they add 1.5 % to the read energy
-    (1.768 against 1.741 pJ at tt), and it ran without them at ss and tt.
+    setting that stopped runs in item 17). The shunts did not move the
+    sleep bench's stop at ss (182.1 ns with a 5 ns bound), which the
+    0.2 ns bound had run through, so the sleep deck takes both. The march
+    keeps its 1 ns bound with the shunts. With these settings the march
+    ran at all ten corner and supply points (43,634 to 52,817 iterations)
+    and the sleep bench at all five corners (50,431 to 52,815), every row
+    met, in ``signoff sim`` runs of the committed decks. The shunts add
+    about 1 nA a node, which no figure of the march measures; the sleep
+    bench's reset_idd_ua includes them. The read bench keeps Gear steps
+    without them, because they add 1.5 % to the read energy (1.768
+    against 1.741 pJ at tt), and it ran without them at ss and tt.
 23. **Q was cleared too late for a 2 ns reset at ss.** The sleep bench at
     ss and tt counted one bit in blocked_access: after the reset at
     1515 ns, Q15 fell only at 1518.5 ns, after RST_N's release at 1517 ns.

@@ -100,12 +100,12 @@ warning or error of a timing session, such as an unconstrained endpoint,
 fails the run.
 
 The platform's power grid needs a core of at least 53.6 um each way for
-its TopMetal straps (PDN-0185), so the die is 94 by 94 um for 296 um2 of
-cells. The tracks are set on the cells' grid (0.48 um by 0.42 um) and the
+its TopMetal straps (PDN-0185), so the die is 94 by 94 um for 392 um2 of
+cells (the flow's final report in R14, clock tree included). The tracks are set on the cells' grid (0.48 um by 0.42 um) and the
 clock tree is limited to 8 leaves a buffer by the Liberty fanout limit.
 
 The tightest setup path runs from CE to the READY flop (0.46 ns at the
-slow corner in R10), and the asynchronous reset's recovery checks follow
+slow corner in R14), and the asynchronous reset's recovery checks follow
 it (0.69 ns). A first cut constrained the inputs as launched 1 ns after
 the falling edge, which is looser than the set-up that the datasheet
 states; it gave 3.23 ns of setup slack, set by the PARK output.
