@@ -143,12 +143,13 @@ main part of the difference; no run separated it.
 R14 (``.ci/run`` on a clean clone of f9512ff, empty HOME, ``CI=true``,
 the system's python3 first on PATH) took 18,875 s of CPU and 64.0 minutes
 on 8 cores, with up to ten scratch runs of the same decks beside it for
-its first 45 minutes. A Newton iteration cost 24 ms in the quieter scratch
-runs of the day against 17 ms in R7, so about 770,000 iterations come to
-13,000 to 18,500 s of CPU on a machine to themselves: over the 12,000 s
-ceiling at either speed, and more than the 120 minutes of CI on a 2-core
-machine at the slower one. The figures and what was tried stand in the
-ci_cpu row of ``signoff/pending``.
+its first 45 minutes. ``make march`` alone on the machine afterwards (run
+M3, 2,577 s for the two runs at tt) took 26 ms a Newton iteration, the rate
+of R14's runs, against 17 ms in R7. About 770,000 iterations so come to
+13,000 s at R7's rate and about 20,000 s at M3's: over the 12,000 s
+ceiling at either, and more than the 120 minutes of CI on a 2-core machine
+at the slower one. The figures and what was tried stand in the ci_cpu row
+of ``signoff/pending``.
 
 Runs of the earlier stages
 --------------------------
