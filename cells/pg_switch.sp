@@ -21,7 +21,8 @@ XMP5 pg2 h3 VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=
 XMP6 VDDP pg2 VDD VDD sg13_lv_pmos w=36u l=0.13u ng=6 as=8.64p ad=6.84p ps=50.88u pd=38.28u
 
 * decoupling, 0.70 pF of MIM
-* A write's edge draws its first 0.1 ns from here, before the header
-* answers. MIM and not MOS gates, which leak.
+* The value the header was first tried with, not sized from a write's
+* charge; VDDP dips 3.4 % at ss and 4.9 % at tt in the read of all ones.
+* MIM and not MOS gates, which leak.
 XC1 VDDP VSS cap_cmim w=21.6u l=21.6u
 .ends pg_switch

@@ -31,7 +31,8 @@ XMN7 Y X VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.
 XMP7 Y X VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * feedback NAND(Y, ISOB)
 * ISO clears the closed latch to X = 1, Q = 0. ISOB PMOS W 0.6 and REN PMOS
-* W 0.45: Q falls 0.5 ns after ISOB at ss, well inside a 2 ns reset pulse
+* W 0.45: Q falls 0.5 ns after a sharp ISOB edge at ss (read_sense alone),
+* 1.6 ns after RST_N in the macro, inside a 2 ns reset pulse
 XMP8 s3 Y VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.045p ps=0.98u pd=0.65u
 XMP4 s3 ISOB VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.06p ps=1.88u pd=0.8u
 XMP9 X REN s3 VDD sg13_lv_pmos w=0.45u l=0.13u as=0.045p ad=0.153p ps=0.65u pd=1.58u

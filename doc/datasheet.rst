@@ -129,8 +129,9 @@ data.
 parameter                                       value       source
 ==============================================  ==========  ====================================
 RST_N low to the last Q bit at 0, ss 0.9 V      1.56 ns     read bench, second reset (R14)
-reset pulse, least                              2 ns        the sleep bench's pulses at every
-                                                            corner, 0.9 V (R14)
+reset pulse, as tested                          2 ns        the sleep bench's pulses at every
+                                                            corner, 0.9 V (R14); no shorter
+                                                            pulse was run
 VDDP drop in the read of all ones, ss 0.9 V     3.40 %      read bench (R14)
 ==============================================  ==========  ====================================
 

@@ -330,7 +330,10 @@ Power-up state
     and the sleep bench at all five corners (50,431 to 52,815), every row
     met, in ``signoff sim`` runs of the committed decks. The shunts add
     about 1 nA a node, which no figure of the march measures; the sleep
-    bench's reset_idd_ua includes them. The read bench keeps Gear steps
+    bench's reset_idd_ua includes them. They also pull a node that a
+    design slip left floating toward VSS, where it would otherwise drift
+    or sit undecided, so the march and sleep benches no longer show such a
+    node; the read bench, without shunts, still would. The read bench keeps Gear steps
     without them, because they add 1.5 % to the read energy (1.768
     against 1.741 pJ at tt), and it ran without them at ss and tt.
 23. **Q was cleared too late for a 2 ns reset at ss.** The sleep bench at
